@@ -1,0 +1,36 @@
+# gotempsense
+
+PYTHON ?= python3
+CONFIG := signoff/gotempsense.toml
+CORNERS := tt ss ff
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
+.PHONY: sim test gmid signoff clean
+
+# simulate the IP at typical and print VOUT against temperature
+sim:
+	signoff sim $(CONFIG) transfer --corner tt --samples 0
+	$(PYTHON) tools/print_transfer.py build/signoff/gotempsense.sim.transfer/spec/transfer/tt
+
+# unit tests, then the whole sign-off run
+test:
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "pending rows:"; cat signoff/pending
+
+# gm/ID, current density and gds/ID tables at each corner
+gmid: benches/gmid.sp
+	@for corner in $(CORNERS); do \
+	  mkdir -p build/gmid/$$corner; \
+	  echo ".lib $(KIT_LIB) $$corner" > build/gmid/$$corner/gmid_corner.spice; \
+	  cp benches/gmid.sp build/gmid/$$corner/; \
+	  echo "gmid: sweeping $$corner"; \
+	  (cd build/gmid/$$corner && ngspice -b gmid.sp > gmid.log 2>&1) || { echo "gmid: ngspice failed at $$corner"; exit 1; }; \
+	  $(PYTHON) tools/gmid_table.py build/gmid/$$corner || exit 1; \
+	done
+
+benches/gmid.sp: tools/gmid_deck.py
+	$(PYTHON) tools/gmid_deck.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+* gotempsense
+
+.subckt gotempsense VDD VSS EN VOUT
+XCORE VDD VSS VG VA VB ptat_core
+XAMP VDD VSS EN VA VB VG ptat_amp
+XSTART VDD VSS EN VG ptat_startup
+XOUT VDD VSS VG VOUT ptat_output
+.ends gotempsense
