@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/gotempsense.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
@@ -12,11 +13,14 @@ sim:
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
 	$(PYTHON) tools/print_transfer.py build/signoff/gotempsense.sim.transfer/spec/transfer/tt
 
-# unit tests, then the whole sign-off run
+# unit tests, then the whole sign-off run of each configuration
 test:
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "pending rows:"; cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "test: signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "test: signoff/pending"; cat signoff/pending
 
 # gm/ID, current density and gds/ID tables at each corner
 gmid: benches/gmid.sp

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Loop figures"""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from gotempsense import measure  # noqa: E402
+
+
+def main():
+    run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    voltage = measure.read_complex_table(run / "loop_voltage.dat", ["v(vg)", "v(vgamp)", "v(va)", "v(vb)"])
+    current = measure.read_complex_table(run / "loop_current.dat", ["into_amplifier"])
+    if not np.allclose(voltage["frequency"], current["frequency"]):
+        raise measure.MeasureError("loop: the two injections have different frequencies")
+
+    # voltage ratio and current ratio (injected current is 1 A)
+    voltage_ratio = -voltage["v(vgamp)"] / voltage["v(vg)"]
+    into_amplifier = current["into_amplifier"]
+    current_ratio = into_amplifier / (1.0 - into_amplifier)
+    loop_gain = measure.double_injection(voltage_ratio, current_ratio)
+    crossover, phase_margin, gain_margin = measure.loop_margins(voltage["frequency"], loop_gain)
+
+    # core response from VG to the amplifier's inputs
+    core = (voltage["v(vb)"] - voltage["v(va)"]) / voltage["v(vg)"]
+    vb_pole = measure.pole_frequency(voltage["frequency"], core)
+
+    print(f"phase_margin = {phase_margin:.5g}")
+    print(f"crossover = {crossover:.5g}")
+    print(f"gain_margin = {gain_margin:.5g}")
+    print(f"vb_pole = {vb_pole:.5g}")
+    print(f"vb_pole_ratio = {vb_pole / crossover:.4g}")
+    print(f"dc_loop_gain = {20 * np.log10(abs(loop_gain[0])):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"loop: {error}")

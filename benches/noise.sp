@@ -1,0 +1,33 @@
+gotempsense output noise, 10 Hz to 10 kHz
+.include ../ip/ptat_core.spice
+.include ../ip/ptat_amp.spice
+.include ../ip/ptat_startup.spice
+.include ../ip/ptat_output.spice
+.include ../ip/gotempsense.spice
+
+* supply and enable through their source impedance
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vdd 10
+venable enable 0 {vdd}
+renable enable en 1k
+
+* device under test, ADC input as load
+xdut vdd 0 en vout gotempsense
+xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* slope from the bench's own sweep
+dc temp -40 125 5
+wrdata noise_transfer.dat v(vout)
+
+* integrated noise with each device's share
+noise v(vout) vsupply dec 20 10 10k 1
+setplot noise2
+print all > noise_totals.txt
+.endc
+.end

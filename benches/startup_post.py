@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Start-up figures"""
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from gotempsense import measure  # noqa: E402
+
+TOLERANCE = 0.3e-3
+US = 1e-6
+
+# name, output, start of the window, its end (s)
+STARTS = [
+    ("ramp", "v(vout)", 10 * US, 80 * US),
+    ("reenable", "v(vout)", 130.1 * US, 200 * US),
+    ("disabled", "v(vout2)", 20.1 * US, 260 * US),
+]
+STEP = ("v(vg)", 200 * US, 260 * US)
+
+
+def main():
+    run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    table = measure.read_table(run / "startup.dat", ["time", "v(vout)", "v(vg)", "v(vout2)"])
+    time = table["time"]
+    settle = {}
+    overshoot = 0.0
+    for name, output, start, stop in STARTS:
+        value = table[output]
+        settle[name], final = measure.settle_time(time, value, start, stop, TOLERANCE)
+        if not measure.is_running(final, temp_c):
+            raise measure.MeasureError(
+                f"{name}: VOUT settles at {final:.4f} V, not within 3 % of 3.00 mV/K x T "
+                f"({measure.SLOPE_TARGET * (temp_c + measure.KELVIN):.4f} V): the loop did not start")
+        window = (time >= start) & (time <= stop)
+        overshoot = max(overshoot, float((value[window] - final).max()) * 1e3)
+    output, start, stop = STEP
+    step_overshoot = measure.overshoot_percent(time, table[output], start, stop)
+
+    print(f"settle_time = {max(settle.values()) / US:.4g}")
+    for name, value in settle.items():
+        print(f"settle_{name} = {value / US:.4g}")
+    print(f"overshoot = {overshoot:.4g}")
+    print(f"step_overshoot = {step_overshoot:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, KeyError, ValueError) as error:
+        sys.exit(f"startup: {error}")

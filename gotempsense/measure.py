@@ -1,0 +1,340 @@
+"""Bench measurements"""
+import math
+import re
+import pathlib
+
+import numpy as np
+
+SLOPE_TARGET = 3.00e-3
+KELVIN = 273.15
+CORRECTION_KELVIN = 300.15
+RUNNING_TOLERANCE = 0.03
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from its input."""
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    table = {}
+    for column in columns:
+        matches = [index for index, name in enumerate(names) if name.lower() == column.lower()]
+        if not matches:
+            raise MeasureError(f"{path}: no column {column} (has {' '.join(names)})")
+        table[column] = data[:, matches[0]]
+    return table
+
+
+def read_complex_table(path, columns):
+    """Read an AC wrdata file; each complex vector has a real and an imaginary column."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    header = lines[0].split()
+    if len(header) < 3 or len(header) % 2 == 0:
+        raise MeasureError(f"{path}: header is not a scale and pairs of columns")
+    names = header[1::2]
+    if [name.lower() for name in header[2::2]] != [name.lower() for name in names]:
+        raise MeasureError(f"{path}: header does not pair real and imaginary columns")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header's {len(header)} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    table = {"frequency": data[:, 0]}
+    lowered = [name.lower() for name in names]
+    for column in columns:
+        if column.lower() not in lowered:
+            raise MeasureError(f"{path}: no column {column} (has {' '.join(names)})")
+        index = 1 + 2 * lowered.index(column.lower())
+        table[column] = data[:, index] + 1j * data[:, index + 1]
+    return table
+
+
+# transfer
+
+def transfer_figures(temp_c, vout):
+    """Slope, linearity, PTAT error and corrected errors of VOUT against temperature."""
+    temp_c = np.asarray(temp_c, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if temp_c.size < 3 or temp_c.size != vout.size:
+        raise MeasureError("transfer: need matching temperature and VOUT points")
+    if temp_c.min() > -40 or temp_c.max() < 125:
+        raise MeasureError("transfer: sweep does not reach -40 and 125 C")
+    if np.any(np.diff(temp_c) <= 0):
+        raise MeasureError("transfer: temperatures not increasing")
+    kelvin = temp_c + KELVIN
+
+    # least-squares line
+    slope, intercept = np.polyfit(kelvin, vout, 1)
+    if slope <= 0:
+        raise MeasureError(f"transfer: slope {slope * 1e3:.4g} mV/K is not positive")
+    linearity = np.max(np.abs(vout - (slope * kelvin + intercept))) / slope
+
+    # untrimmed error against 3.00 mV/K x T
+    ptat_error = np.max(np.abs(vout / (SLOPE_TARGET * kelvin) - 1.0)) * 100.0
+
+    # single-point correction at 27 C
+    reading = corrected_reading(temp_c, vout)
+    error = reading - kelvin
+    return {
+        "slope": slope * 1e3,
+        "linearity": linearity,
+        "ptat_error": ptat_error,
+        "error_cold": float(np.interp(-40.0, temp_c, error)),
+        "error_hot": float(np.interp(125.0, temp_c, error)),
+    }
+
+
+def corrected_reading(temp_c, vout):
+    """Scale VOUT so that it reads 300.15 K at 27 C; returns kelvin."""
+    vout_27 = float(np.interp(27.0, temp_c, vout))
+    if vout_27 <= 0:
+        raise MeasureError("transfer: VOUT at 27 C is not positive")
+    return np.asarray(vout) * CORRECTION_KELVIN / vout_27
+
+
+def value_at(temp_c, values, temp):
+    temp_c = np.asarray(temp_c, dtype=float)
+    if not temp_c.min() <= temp <= temp_c.max():
+        raise MeasureError(f"no point at {temp} C")
+    return float(np.interp(temp, temp_c, values))
+
+
+def offset_mv(temp_c, va, vb):
+    """Amplifier input offset as VA - VB at 27 C, in mV."""
+    return value_at(temp_c, np.asarray(va) - np.asarray(vb), 27.0) * 1e3
+
+
+def least_margin(vds, vdsat):
+    """Least VDS - VDSAT over a sweep, from magnitudes so either polarity reads the same."""
+    return float(np.min(np.abs(vds) - np.abs(vdsat)))
+
+
+# start-up
+
+def is_running(vout, temp_c):
+    """True when VOUT lies within 3 % of 3.00 mV/K x T."""
+    target = SLOPE_TARGET * (temp_c + KELVIN)
+    return abs(vout / target - 1.0) <= RUNNING_TOLERANCE
+
+
+def settle_time(time, value, start, stop, tolerance, final_span=2e-6):
+    """Time after start at which value enters and stays within tolerance of its final value.
+
+    The final value is the mean over the last final_span before stop.
+    Returns (settle time, final value).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 3 or np.any(np.diff(time) < 0):
+        raise MeasureError("settle: time must be increasing")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"settle: window {start:g} to {stop:g} s outside the record")
+    window = (time >= start) & (time <= stop)
+    tail = (time >= stop - final_span) & (time <= stop)
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError("settle: too few points to take the final value")
+    final = float(np.mean(value[tail]))
+    outside = np.nonzero(window & (np.abs(value - final) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if time[last] >= stop - final_span:
+        raise MeasureError("settle: still moving at the end of the window")
+
+    # interpolate the crossing into the band
+    t0, t1 = time[last], time[last + 1]
+    e0, e1 = abs(value[last] - final), abs(value[last + 1] - final)
+    crossing = t0 if e0 == e1 else t0 + (t1 - t0) * (e0 - tolerance) / (e0 - e1)
+    return crossing - start, final
+
+
+def overshoot_percent(time, value, start, stop, final_span=2e-6):
+    """Peak excursion beyond the final change, in % of that change, for a step at start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    before = (time >= start - final_span) & (time < start)
+    after = (time >= stop - final_span) & (time <= stop)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise MeasureError("overshoot: too few points before the step or at its end")
+    initial = float(np.mean(value[before]))
+    final = float(np.mean(value[after]))
+    change = final - initial
+    if change == 0:
+        raise MeasureError("overshoot: the step moved nothing")
+    window = (time >= start) & (time <= stop)
+    excursion = (value[window] - initial) / change
+    return max(0.0, float(np.max(excursion)) - 1.0) * 100.0
+
+
+# loop
+
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's voltage and current injection ratios."""
+    tv = np.asarray(voltage_ratio)
+    ti = np.asarray(current_ratio)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def loop_margins(frequency, loop_gain):
+    """Crossover (Hz), phase margin (deg) and gain margin (dB) of a loop gain."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain)
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop: gain below 1 at the lowest frequency")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if below.size == 0:
+        raise MeasureError("loop: no crossover within the sweep")
+    index = below[0]
+    crossover = _log_crossing(frequency, np.log10(magnitude), index, 0.0)
+    phase = np.unwrap(np.angle(loop_gain))
+
+    # negative feedback has T near +|T| at low frequency, so the margin is 180 + phase
+    phase_at_crossover = np.interp(np.log10(crossover), np.log10(frequency[index - 1:index + 1]),
+                                   phase[index - 1:index + 1])
+    phase_margin = 180.0 + math.degrees(phase_at_crossover - _low_frequency_phase(phase))
+
+    # gain margin where the phase reaches -180 relative to low frequency
+    relative = np.degrees(phase - _low_frequency_phase(phase))
+    past = np.nonzero(relative <= -180.0)[0]
+    if past.size == 0:
+        gain_margin = math.inf
+    else:
+        point = past[0]
+        if point == 0:
+            raise MeasureError("loop: phase already at -180 at the lowest frequency")
+        at = _log_crossing(frequency, relative, point, -180.0)
+        gain_db = np.interp(np.log10(at), np.log10(frequency), 20 * np.log10(magnitude))
+        gain_margin = -float(gain_db)
+    return crossover, phase_margin, gain_margin
+
+
+def _low_frequency_phase(phase):
+    # a loop gain of the right sign sits at 0 (not 180) at low frequency
+    start = phase[0]
+    if abs(math.remainder(start, 2 * math.pi)) > math.pi / 2:
+        raise MeasureError("loop: loop gain is negative at low frequency (positive feedback)")
+    return start - math.remainder(start, 2 * math.pi)
+
+
+def _log_crossing(frequency, values, index, level):
+    f0, f1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
+    v0, v1 = values[index - 1], values[index]
+    return 10 ** (f0 + (f1 - f0) * (v0 - level) / (v0 - v1))
+
+
+def pole_frequency(frequency, response):
+    """-3 dB frequency of a low-pass response, against its lowest-frequency value."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if magnitude[0] == 0:
+        raise MeasureError("pole: zero response at the lowest frequency")
+    relative = 20 * np.log10(magnitude / magnitude[0])
+    below = np.nonzero(relative <= -3.0103)[0]
+    if below.size == 0:
+        raise MeasureError("pole: response does not fall 3 dB within the sweep")
+    return _log_crossing(frequency, relative, below[0], -3.0103)
+
+
+# noise
+
+def noise_kelvin(noise_rms_volt, slope_mv_per_k):
+    if slope_mv_per_k <= 0:
+        raise MeasureError("noise: slope is not positive")
+    return noise_rms_volt / (slope_mv_per_k * 1e-3)
+
+
+_DEVICE_PREFIX = re.compile(r"^onoise_total[._](?:[a-z]\.)?")
+
+
+def read_noise_totals(path):
+    """Integrated output noise (V rms) of each device, from ngspice's noise2 'print all'.
+
+    ngspice lists each noise generator under its element's name plus a suffix; an element's
+    total is the name that no shorter name prefixes. A resistor's head and body add in power.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.startswith("onoise_total"):
+            continue
+        name, separator, value = line.partition("=")
+        if not separator:
+            raise MeasureError(f"{path}:{number}: no value")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: bad value {value.strip()}") from None
+    if "onoise_total" not in values:
+        raise MeasureError(f"{path}: no onoise_total line")
+    totals = {"onoise_total": values.pop("onoise_total")}
+    names = sorted(values)
+    power = {}
+    for index, name in enumerate(names):
+        if index > 0 and _is_component(names, name):
+            continue
+        match = _DEVICE_PREFIX.match(name)
+        if not match:
+            raise MeasureError(f"{path}: unexpected noise name {name}")
+        element = name[match.end():]
+        device = element.rsplit(".", 1)[0] if "." in element else element
+        if not device:
+            raise MeasureError(f"{path}: unexpected noise name {name}")
+        power[device] = power.get(device, 0.0) + values[name] ** 2
+    if not power:
+        raise MeasureError(f"{path}: no device noise lines")
+    totals.update({device: math.sqrt(value) for device, value in power.items()})
+    return totals
+
+
+def _is_component(names, name):
+    # a generator's name extends its element's total name
+    cut = max(name.rfind("."), name.rfind("_"))
+    while cut > 0:
+        if name[:cut] in names:
+            return True
+        cut = max(name.rfind(".", 0, cut), name.rfind("_", 0, cut))
+    return False
+
+
+def noise_shares(device_noise, total, groups):
+    """Share of the output noise power, in %, of each named group of devices."""
+    if total <= 0:
+        raise MeasureError("noise: total is not positive")
+    shares = {}
+    for name, pattern in groups.items():
+        members = [value for device, value in device_noise.items() if re.match(pattern, device)]
+        if not members:
+            raise MeasureError(f"noise: no device matches group {name}")
+        shares[name] = 100.0 * sum(value ** 2 for value in members) / total ** 2
+    return shares

@@ -1,0 +1,140 @@
+"""Bench post-processing tests"""
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from gotempsense import measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+US = 1e-6
+
+
+def run_post(script, folder, temp=27):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=str(temp))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
+                            capture_output=True, text=True, check=False)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def startup_record(taus, final=0.9):
+    # three starts with their own time constants, and a VG step response at 200 us
+    time = np.linspace(0, 260 * US, 13001)
+    vout = np.zeros_like(time)
+    vout2 = np.zeros_like(time)
+    for tau, (start, stop, column) in zip(taus, [(10 * US, 80 * US, "one"), (130.1 * US, 200 * US, "one"),
+                                                   (20.1 * US, 260 * US, "two")]):
+        window = (time >= start) & (time <= stop)
+        rise = final - 0.2 * np.exp(-(time[window] - start) / tau)
+        if column == "one":
+            vout[window] = rise
+        else:
+            vout2[window] = rise
+    vg = 1.0 + np.where(time < 200 * US, 0, 0.004 * (1 - np.exp(-(time - 200 * US) / 2e-6)))
+    return {"time": time, "v(vout)": vout, "v(vg)": vg, "v(vout2)": vout2}
+
+
+@pytest.mark.parametrize("taus, slowest", [((1 * US, 2 * US, 3 * US), 3), ((3 * US, 2 * US, 1 * US), 3),
+                                           ((1 * US, 3 * US, 2 * US), 3)])
+def test_startup_reports_slowest_start(tmp_path, taus, slowest):
+    write_table(tmp_path / "startup.dat", startup_record(taus, final=3.0e-3 * 300.15))
+    code, figures, error = run_post("startup_post.py", tmp_path)
+    assert code == 0, error
+    assert figures["settle_time"] == pytest.approx(slowest * math.log(0.2 / 0.3e-3), rel=0.01)
+    assert figures["step_overshoot"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_startup_fails_when_loop_never_starts(tmp_path):
+    record = startup_record((1 * US, 1 * US, 1 * US), final=3.0e-3 * 300.15)
+    record["v(vout2)"] = np.zeros_like(record["time"])
+    write_table(tmp_path / "startup.dat", record)
+    code, figures, error = run_post("startup_post.py", tmp_path)
+    assert code != 0
+    assert "settle_time" not in figures
+    assert "did not start" in error
+
+
+def test_startup_fails_at_wrong_temperature(tmp_path):
+    # the same record read as a 125 C run is 25 % low, so not running
+    write_table(tmp_path / "startup.dat", startup_record((1 * US, 1 * US, 1 * US), final=3.0e-3 * 300.15))
+    code, _, _ = run_post("startup_post.py", tmp_path, temp=125)
+    assert code != 0
+
+
+def test_startup_fails_on_missing_record(tmp_path):
+    code, figures, _ = run_post("startup_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_transfer_post_prints_figures(tmp_path):
+    temps = np.arange(-40.0, 126.0, 5.0)
+    vout = 3.03e-3 * (temps + measure.KELVIN)
+    va = np.full(temps.size, 0.7)
+    write_table(tmp_path / "transfer.dat", {"temp-sweep": temps, "v(vout)": vout, "va": va,
+                                            "vb": va - 0.4e-3, "vg": np.linspace(0.9, 1.1, temps.size)})
+    code, figures, error = run_post("transfer_post.py", tmp_path)
+    assert code == 0, error
+    assert figures["slope"] == pytest.approx(3.03, rel=1e-6)
+    assert figures["ptat_error"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["offset"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["vg_min"] == pytest.approx(0.9)
+
+
+def test_transfer_post_fails_on_garbled_record(tmp_path):
+    (tmp_path / "transfer.dat").write_text((ROOT / "tests/cases/garbled_transfer.dat").read_text())
+    code, figures, _ = run_post("transfer_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def write_complex(path, frequency, columns):
+    names = list(columns)
+    header = ["frequency"] + [name for name in names for _ in range(2)]
+    lines = [" ".join(header)]
+    for index, value in enumerate(frequency):
+        fields = [f"{value:.12e}"]
+        for name in names:
+            fields += [f"{columns[name][index].real:.12e}", f"{columns[name][index].imag:.12e}"]
+        lines.append(" ".join(fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_loop_post_reads_known_margin(tmp_path):
+    # amplifier of gain A behind Zo, load ZL; node voltages of both injections written as ngspice would
+    frequency = np.logspace(0, 8, 321)
+    s = 2j * math.pi * frequency
+    amplifier = 1000.0 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 1e6)))
+    output, load = 2e3, 50e3
+    core = 0.25 / (1 + s / (2 * math.pi * 2e6))
+
+    # voltage injection of 1 V: v(vg) = v(vgamp) + 1, v(vgamp) = -A v(vg) - Zo v(vg) / ZL
+    vg = 1.0 / (1 + amplifier + output / load)
+    vgamp = vg - 1.0
+    write_complex(tmp_path / "loop_voltage.dat", frequency,
+                  {"v(vg)": vg, "v(vgamp)": vgamp, "v(va)": 0 * core * vg, "v(vb)": core * vg})
+
+    # current injection of 1 A: node voltage v, current into the amplifier side v (1 + A) / Zo
+    node = 1.0 / ((1 + amplifier) / output + 1 / load)
+    write_complex(tmp_path / "loop_current.dat", frequency, {"into_amplifier": node * (1 + amplifier) / output})
+
+    code, figures, error = run_post("loop_post.py", tmp_path)
+    assert code == 0, error
+    true_loop = amplifier * load / (load + output)
+    crossover, margin, _ = measure.loop_margins(frequency, true_loop)
+    assert figures["phase_margin"] == pytest.approx(margin, abs=0.2)
+    assert figures["crossover"] == pytest.approx(crossover, rel=0.01)
+    assert figures["vb_pole"] == pytest.approx(2e6, rel=0.01)
