@@ -39,6 +39,6 @@ alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 40 1 100meg
 let into_amplifier = i(vinject)
-wrdata loop_current.dat into_amplifier
+wrdata loop_current.dat into_amplifier v(vg) v(va) v(vb)
 .endc
 .end

@@ -12,8 +12,8 @@ from gotempsense import measure  # noqa: E402
 
 def main():
     run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    voltage = measure.read_complex_table(run / "loop_voltage.dat", ["v(vg)", "v(vgamp)", "v(va)", "v(vb)"])
-    current = measure.read_complex_table(run / "loop_current.dat", ["into_amplifier"])
+    voltage = measure.read_complex_table(run / "loop_voltage.dat", ["v(vg)", "v(vgamp)"])
+    current = measure.read_complex_table(run / "loop_current.dat", ["into_amplifier", "v(vg)", "v(va)", "v(vb)"])
     if not np.allclose(voltage["frequency"], current["frequency"]):
         raise measure.MeasureError("loop: the two injections have different frequencies")
 
@@ -24,8 +24,8 @@ def main():
     loop_gain = measure.double_injection(voltage_ratio, current_ratio)
     crossover, phase_margin, gain_margin = measure.loop_margins(voltage["frequency"], loop_gain)
 
-    # core response from VG to the amplifier's inputs
-    core = (voltage["v(vb)"] - voltage["v(va)"]) / voltage["v(vg)"]
+    # core response from VG to the amplifier's inputs, from the run where VG stays one node
+    core = (current["v(vb)"] - current["v(va)"]) / current["v(vg)"]
     vb_pole = measure.pole_frequency(voltage["frequency"], core)
 
     print(f"phase_margin = {phase_margin:.5g}")

@@ -15,6 +15,9 @@ renable enable en 1k
 xdut vdd 0 en vout gotempsense
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
+* the transfer's errors are fractions of a kelvin: tight tolerances
+.option reltol=1e-6 vntol=1e-9
+
 .control
 set num_threads=1
 set wr_singlescale

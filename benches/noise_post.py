@@ -12,8 +12,8 @@ GROUPS = {
     "mp1": r"xdut\.xcore\.xmp1\b",
     "mp2": r"xdut\.xcore\.xmp2\b",
     "mp3": r"xdut\.xout\.xmp3\b",
-    "pair": r"xdut\.xamp\.xm[12]\b",
-    "load": r"xdut\.xamp\.xm[34]\b",
+    "pair": r"xdut\.xamp\.xin[ab]\b",
+    "load": r"xdut\.xamp\.xload[ab]\b",
     "pnp": r"xdut\.xcore\.xq",
 }
 

@@ -81,14 +81,27 @@ def test_startup_fails_on_missing_record(tmp_path):
     assert code != 0 and not figures
 
 
+def write_headroom(path, points):
+    # every device 0.2 V clear except one pair device, which dips to 0.05 V at one point
+    columns = {}
+    for device in ["tail", "pair_a", "pair_b", "load_a", "load_b", "drive", "source", "mp3"]:
+        columns[f"vds_{device}"] = np.full(points, -0.5)
+        columns[f"vdsat_{device}"] = np.full(points, -0.3)
+    columns["vds_pair_b"][points // 2] = -0.35
+    write_table(path, columns)
+
+
 def test_transfer_post_prints_figures(tmp_path):
     temps = np.arange(-40.0, 126.0, 5.0)
     vout = 3.03e-3 * (temps + measure.KELVIN)
     va = np.full(temps.size, 0.7)
     write_table(tmp_path / "transfer.dat", {"temp-sweep": temps, "v(vout)": vout, "va": va,
                                             "vb": va - 0.4e-3, "vg": np.linspace(0.9, 1.1, temps.size)})
+    write_headroom(tmp_path / "headroom.dat", temps.size)
     code, figures, error = run_post("transfer_post.py", tmp_path)
     assert code == 0, error
+    assert figures["margin_pair"] == pytest.approx(0.05)
+    assert figures["margin_tail"] == pytest.approx(0.2)
     assert figures["slope"] == pytest.approx(3.03, rel=1e-6)
     assert figures["ptat_error"] == pytest.approx(1.0, rel=1e-4)
     assert figures["offset"] == pytest.approx(0.4, rel=1e-6)
@@ -124,12 +137,13 @@ def test_loop_post_reads_known_margin(tmp_path):
     # voltage injection of 1 V: v(vg) = v(vgamp) + 1, v(vgamp) = -A v(vg) - Zo v(vg) / ZL
     vg = 1.0 / (1 + amplifier + output / load)
     vgamp = vg - 1.0
-    write_complex(tmp_path / "loop_voltage.dat", frequency,
-                  {"v(vg)": vg, "v(vgamp)": vgamp, "v(va)": 0 * core * vg, "v(vb)": core * vg})
+    write_complex(tmp_path / "loop_voltage.dat", frequency, {"v(vg)": vg, "v(vgamp)": vgamp})
 
     # current injection of 1 A: node voltage v, current into the amplifier side v (1 + A) / Zo
     node = 1.0 / ((1 + amplifier) / output + 1 / load)
-    write_complex(tmp_path / "loop_current.dat", frequency, {"into_amplifier": node * (1 + amplifier) / output})
+    write_complex(tmp_path / "loop_current.dat", frequency,
+                  {"into_amplifier": node * (1 + amplifier) / output, "v(vg)": node,
+                   "v(va)": 0.1 * core * node, "v(vb)": 1.1 * core * node})
 
     code, figures, error = run_post("loop_post.py", tmp_path)
     assert code == 0, error
