@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: sim test gmid signoff clean
+.PHONY: sim test gmid crossings clean
 
 # simulate the IP at typical and print VOUT against temperature
 sim:
@@ -31,6 +31,19 @@ gmid: benches/gmid.sp
 	  echo "gmid: sweeping $$corner"; \
 	  (cd build/gmid/$$corner && ngspice -b gmid.sp > gmid.log 2>&1) || { echo "gmid: ngspice failed at $$corner"; exit 1; }; \
 	  $(PYTHON) tools/gmid_table.py build/gmid/$$corner || exit 1; \
+	done
+
+# each block's shortest benches at the crossings of the ranges, outside CI
+CROSSINGS := ff_low_supply tt_passives_high tt_passives_low ff_passives_high ss_passives_low
+crossings:
+	@mkdir -p build
+	@rm -f build/crossings.txt
+	@for corner in $(CROSSINGS); do \
+	  for bench in transfer loop startup; do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim tools/crossings.toml $$bench --corner $$corner --samples 0 2>&1 \
+	      | grep -v "^Not a sign-off" | tee -a build/crossings.txt || exit 1; \
+	  done; \
 	done
 
 benches/gmid.sp: tools/gmid_deck.py

@@ -83,7 +83,11 @@ XRNULL4 NULLTAP3 MILLER VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XMILLER MILLER VG sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5
 
 * power-down
+* XPRESET holds MILLER at VDD while EN is low, so Cc rests near the charge it carries
+* when running. Without it Cc rests at the full supply and the first stage needs
+* 50 us at ss to recharge it after EN rises.
 XENABLEP VG EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRESET MILLER EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XENABLEN FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire load, estimate
