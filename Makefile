@@ -8,13 +8,19 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
 .PHONY: sim test gmid crossings clean
 
+# Python packages the benches and tests import
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
 # simulate the IP at typical and print VOUT against temperature
-sim:
+sim: build/requirements.stamp
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
 	$(PYTHON) tools/print_transfer.py build/signoff/gotempsense.sim.transfer/spec/transfer/tt
 
 # unit tests, then the whole sign-off run of each configuration
-test:
+test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \

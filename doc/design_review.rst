@@ -67,3 +67,30 @@ are in ``doc/design_notes.md``, which names each run.
      - moderate
      - Offset read in the loop as VA - VB at 27 C.
      - ``tests/test_offset_spice.py`` reads a 1.00 mV series source back in both polarities.
+   * - R1
+     - Mirror drift under mismatch needs far more gate area than the planned 3 pF on VG allows,
+       and enlarging the mirrors after the loop is designed pulls the VG pole down to crossover.
+     - serious
+     - Mirrors sized first (430/6 on 28.7 kOhm, 2,580 um2 each, drift 0.15 K sigma at 125 C),
+       using degeneration rather than area alone. The amplifier was then sized against the
+       14 pF on VG.
+     - ``loop`` at every corner and temperature; ``error_hot`` over 30 samples.
+   * - R2
+     - No start begins from the long-disabled state, so a dead or weak start-up leg can pass.
+     - serious
+     - ``startup`` simulates a second copy whose operating point is taken with EN low, then
+       raises EN. It found a slow recovery at ss (43 to 54 us), mended by presetting the Miller
+       capacitor while EN is low.
+     - ``startup`` (settle_disabled) at every corner and temperature.
+   * - R3
+     - A loop that never starts reads a settle time near zero and passes.
+     - serious
+     - The start-up post-processing fails the run unless each settled VOUT lies within 3 % of
+       3.00 mV/K x T at that temperature.
+     - ``tests/test_posts.py`` (a record whose output stays at 0 V must fail).
+   * - R4
+     - The closed-loop step that checks the margin is held to no limit.
+     - moderate
+     - A project row holds step_overshoot to 16 %, the overshoot that 55 degrees gives in this
+       loop at tt, 27 C (found by stepping Rz). With Rz shorted it reads 19 %.
+     - ``startup`` (step_overshoot) at every corner and temperature; the shorted-Rz fault.

@@ -64,7 +64,14 @@ These runs were made once, at tt with the schematic, as the design review asked.
 
 ## Open
 
-The error at 125 C after correction misses the limit. In the CI run's 30 samples the mean is +0.62 K and 3 sigma is 3.14 K, so mean plus 3 sigma reaches 3.77 K against 3.0 K. The kit's pnp XTI mismatch (about 0.62 K sigma) and the amplifier's offset (0.34 mV sigma, about 0.6 K) dominate, and the mean adds 0.6 K. This is the first attempt on that row.
+The error at 125 C after correction misses the limit. In the CI run's 30 samples the mean is +0.62 K and 3 sigma is 3.14 K, so mean plus 3 sigma reaches 3.77 K against 3.0 K. The kit's pnp XTI mismatch (about 0.62 K sigma) and the amplifier's offset (0.34 mV sigma, about 0.6 K) dominate, and the mean adds 0.6 K. Two attempts are recorded, both at tt with 30 samples:
+
+| Attempt | Change | Offset sigma (mV) | Error at 125 C, mean and 3 sigma (K) | Mean + 3 sigma (K) |
+|---|---|---|---|---|
+| 1 | first cut, pair 640/6 | 0.357 | +0.62, 3.14 | 3.77 |
+| 2 | pair 850/8 (1.8 times the area) | 0.281 | +0.61, 2.95 | 3.56 |
+
+A fit of each sample's error at 125 C against its offset gives 2.0 K/mV and leaves 0.80 K sigma that the amplifier does not explain (pnp XTI, mirror drift). So even a perfect amplifier leaves about 2.4 K at 3 sigma plus the +0.6 K mean, which is why attempt 2 was not kept: it still missed the row, cut the gain margin at ff, 125 C from 10.0 to 8.2 dB and moved the ss start-up from 32.9 us to 37.4 us. Closing the row needs the mean and the non-amplifier spread reduced together.
 
 With EN low at ff, 125 C the start-up pull-down leaks about 5.3 uA, so the disabled current there is 6.8 uA (17 nA at tt, 27 C). No row bounds it.
 
