@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Loop figures"""
-import os
 import pathlib
 import sys
 
@@ -10,8 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from gotempsense import measure  # noqa: E402
 
 
-def main():
-    run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+def figures(run):
     voltage = measure.read_complex_table(run / "loop_voltage.dat", ["v(vg)", "v(vgamp)"])
     current = measure.read_complex_table(run / "loop_current.dat", ["into_amplifier", "v(vg)", "v(va)", "v(vb)"])
     if not np.allclose(voltage["frequency"], current["frequency"]):
@@ -28,16 +26,15 @@ def main():
     core = (current["v(vb)"] - current["v(va)"]) / current["v(vg)"]
     vb_pole = measure.pole_frequency(voltage["frequency"], core)
 
-    print(f"phase_margin = {phase_margin:.5g}")
-    print(f"crossover = {crossover:.5g}")
-    print(f"gain_margin = {gain_margin:.5g}")
-    print(f"vb_pole = {vb_pole:.5g}")
-    print(f"vb_pole_ratio = {vb_pole / crossover:.4g}")
-    print(f"dc_loop_gain = {20 * np.log10(abs(loop_gain[0])):.4g}")
+    return {
+        "phase_margin": phase_margin,
+        "crossover": crossover,
+        "gain_margin": gain_margin,
+        "vb_pole": vb_pole,
+        "vb_pole_ratio": vb_pole / crossover,
+        "dc_loop_gain": 20 * np.log10(abs(loop_gain[0])),
+    }
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"loop: {error}")
+    measure.report("loop", figures)

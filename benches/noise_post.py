@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Noise figures"""
-import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -18,23 +16,16 @@ GROUPS = {
 }
 
 
-def main():
-    run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+def figures(run):
     sweep = measure.read_table(run / "noise_transfer.dat", ["temp-sweep", "v(vout)"])
     slope = measure.transfer_figures(sweep["temp-sweep"], sweep["v(vout)"])["slope"]
     totals = measure.read_noise_totals(run / "noise_totals.txt")
-    total = totals.pop("onoise_total", None)
-    if total is None:
-        raise measure.MeasureError("noise: no onoise_total")
-    shares = measure.noise_shares(totals, total, GROUPS)
-    print(f"noise_rms = {measure.noise_kelvin(total, slope):.6g}")
-    print(f"noise_uv = {total * 1e6:.6g}")
-    for name, share in shares.items():
-        print(f"noise_share_{name} = {share:.4g}")
+    total = totals.pop("onoise_total")
+    result = {"noise_rms": measure.noise_kelvin(total, slope), "noise_uv": total * 1e6}
+    for name, share in measure.noise_shares(totals, total, GROUPS).items():
+        result[f"noise_share_{name}"] = share
+    return result
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"noise: {error}")
+    measure.report("noise", figures)

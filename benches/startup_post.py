@@ -19,9 +19,11 @@ STARTS = [
 STEP = ("v(vg)", 200 * US, 260 * US)
 
 
-def main():
-    run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
+def figures(run):
+    try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError("SIGNOFF_TEMP is missing or not a number") from None
     table = measure.read_table(run / "startup.dat", ["time", "v(vout)", "v(vg)", "v(vout2)"])
     time = table["time"]
     settle = {}
@@ -38,15 +40,12 @@ def main():
     output, start, stop = STEP
     step_overshoot = measure.overshoot_percent(time, table[output], start, stop)
 
-    print(f"settle_time = {max(settle.values()) / US:.4g}")
-    for name, value in settle.items():
-        print(f"settle_{name} = {value / US:.4g}")
-    print(f"overshoot = {overshoot:.4g}")
-    print(f"step_overshoot = {step_overshoot:.4g}")
+    result = {"settle_time": max(settle.values()) / US}
+    result.update({f"settle_{name}": value / US for name, value in settle.items()})
+    result["overshoot"] = overshoot
+    result["step_overshoot"] = step_overshoot
+    return result
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, ValueError) as error:
-        sys.exit(f"startup: {error}")
+    measure.report("startup", figures)

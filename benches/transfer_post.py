@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Transfer figures"""
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from gotempsense import measure  # noqa: E402
-
 
 HEADROOM = {
     "tail": ["tail"],
@@ -19,27 +17,22 @@ HEADROOM = {
 DEVICES = [device for devices in HEADROOM.values() for device in devices]
 
 
-def main():
-    run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+def figures(run):
     table = measure.read_table(run / "transfer.dat", ["temp-sweep", "v(vout)", "va", "vb", "vg"])
     temp_c = table["temp-sweep"]
-    figures = measure.transfer_figures(temp_c, table["v(vout)"])
-    figures["offset"] = measure.offset_mv(temp_c, table["va"], table["vb"])
-    figures["vg_min"] = float(table["vg"].min())
-    figures["vg_max"] = float(table["vg"].max())
+    result = measure.transfer_figures(temp_c, table["v(vout)"])
+    result["offset"] = measure.offset_mv(temp_c, table["va"], table["vb"])
+    result["vg_min"] = float(table["vg"].min())
+    result["vg_max"] = float(table["vg"].max())
 
     # least VSD - VDSAT over the sweep
-    headroom = measure.read_table(run / "headroom.dat", [f"{kind}_{device}" for device in DEVICES
-                                                          for kind in ("vds", "vdsat")])
+    headroom = measure.read_table(run / "headroom.dat",
+                                  [f"{kind}_{device}" for device in DEVICES for kind in ("vds", "vdsat")])
     for group, devices in HEADROOM.items():
-        figures[f"margin_{group}"] = min(measure.least_margin(headroom[f"vds_{device}"], headroom[f"vdsat_{device}"])
-                                         for device in devices)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        result[f"margin_{group}"] = min(
+            measure.least_margin(headroom[f"vds_{device}"], headroom[f"vdsat_{device}"]) for device in devices)
+    return result
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"transfer: {error}")
+    measure.report("transfer", figures)

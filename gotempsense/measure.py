@@ -1,7 +1,9 @@
 """Bench measurements"""
 import math
-import re
+import os
 import pathlib
+import re
+import sys
 
 import numpy as np
 
@@ -15,38 +17,8 @@ class MeasureError(Exception):
     """A measurement that cannot be made from its input."""
 
 
-def read_table(path, columns):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
-    table = {}
-    for column in columns:
-        matches = [index for index, name in enumerate(names) if name.lower() == column.lower()]
-        if not matches:
-            raise MeasureError(f"{path}: no column {column} (has {' '.join(names)})")
-        table[column] = data[:, matches[0]]
-    return table
-
-
-def read_complex_table(path, columns):
-    """Read an AC wrdata file; each complex vector has a real and an imaginary column."""
+def _read_rows(path):
+    # header names and a float array, one row a line, every row as wide as the header
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
@@ -54,27 +26,62 @@ def read_complex_table(path, columns):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
     header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    return header, data
+
+
+def _column_index(path, names, column):
+    lowered = [name.lower() for name in names]
+    if column.lower() not in lowered:
+        raise MeasureError(f"{path}: no column {column} (has {' '.join(names)})")
+    return lowered.index(column.lower())
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    names, data = _read_rows(path)
+    return {column: data[:, _column_index(path, names, column)] for column in columns}
+
+
+def read_complex_table(path, columns):
+    """Read an AC wrdata file; each complex vector has a real and an imaginary column."""
+    header, data = _read_rows(path)
     if len(header) < 3 or len(header) % 2 == 0:
         raise MeasureError(f"{path}: header is not a scale and pairs of columns")
     names = header[1::2]
     if [name.lower() for name in header[2::2]] != [name.lower() for name in names]:
         raise MeasureError(f"{path}: header does not pair real and imaginary columns")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows do not match the header's {len(header)} columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
     table = {"frequency": data[:, 0]}
-    lowered = [name.lower() for name in names]
     for column in columns:
-        if column.lower() not in lowered:
-            raise MeasureError(f"{path}: no column {column} (has {' '.join(names)})")
-        index = 1 + 2 * lowered.index(column.lower())
+        index = 1 + 2 * _column_index(path, names, column)
         table[column] = data[:, index] + 1j * data[:, index + 1]
     return table
+
+
+def run_folder():
+    """The folder of the bench run that a post script reads."""
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def report(bench, main):
+    """Run a post script's main, print its figures as 'name = value', and fail on a bad input."""
+    try:
+        figures = main(run_folder())
+    except MeasureError as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 # transfer
