@@ -76,7 +76,7 @@ XSOURCE VG VBPFILTER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.
 
 * Miller capacitor and nulling resistor
 * 116 kOhm puts the zero near the VG pole; shorted, the margin falls below 55 degrees
-XRNULL1 STAGE1 NULLTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=28
+XRNULL1 NULLSTART NULLTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XRNULL2 NULLTAP1 NULLTAP2 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XRNULL3 NULLTAP2 NULLTAP3 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XRNULL4 NULLTAP3 MILLER VSS sky130_fd_pr__res_high_po w=0.35 l=28
@@ -88,6 +88,10 @@ XMILLER MILLER VG sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5
 * 50 us at ss to recharge it after EN rises.
 XENABLEP VG EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRESET MILLER EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XNULLSWITCH opens the preset's path into STAGE1 while EN is low. Without it 8 uA flows
+* through Rz and the output device's drain junction into the floating tail well.
+* switch, a few hundred Ohm in series with Rz when on
+XNULLSWITCH STAGE1 EN NULLSTART VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XENABLEN FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire load, estimate

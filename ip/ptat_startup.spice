@@ -40,9 +40,16 @@ XMRESET SENSE EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * Its well sits on VG, not VDD: without body effect it still pulls VG below the
 * trip point at ss, 1.62 V, -40 C, where the running VG is only 0.82 V.
 * switch, wide and short to sink the amplifier's pull-up at the trip point
-XMPULL VSS SENSE VG VG sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPULL PULLFOOT SENSE VG VG sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* foot switch
+* XMPULL leaks about 5 uA at ff, 125 C with its gate, source and well all at VDD, so
+* the foot opens its path while EN is low.
+* switch, wide enough to add little to XMPULL's resistance
+XMFOOT PULLFOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire load, estimate
 CWIRESENSE SENSE VSS 20f
 CWIRESINKTOP SINKTOP VSS 5f
+CWIREPULLFOOT PULLFOOT VSS 10f
 .ends ptat_startup

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the reasons behind the first cut of gotempsense, the failures met while sizing it, and the runs that the design review asked for. Every figure here is from the schematic (transistors with estimated wire loads, no layout), and each names the run that made it. Figures from `signoff sim` runs are at the corner named, with the kit's combined models.
+These notes keep the reasons behind the first cut of gotempsense, the failures met while sizing it, and the runs that the design review asked for. Every figure here is from the schematic (transistors with estimated wire loads, no layout) with the kit's combined models. Figures that name a `signoff sim` bench, `make crossings` or the CI run come from those commands on the committed circuit. The figures in the failures table, the review runs and the drift and VG load figures come from scratch testbenches run while sizing (DC temperature sweeps, transients and AC runs of the top cell), which are not kept in the repository.
 
 ## First cut
 
@@ -35,6 +35,8 @@ The mirror unit is set by three needs together. L 6 gives the channel-length mod
 | The larger mirrors cut the amplifier's bias to 0.5 uA and the margin to 50.6 degrees. | The bias leg was a copy of the old unit. | Bias leg made a quarter copy of the new unit, second stage raised to 5 uA, Rz and Cc retuned. |
 | A 2 MOhm, 6 pF bias filter stretched start-up to 63 us. | Slow bias after enable. | 1 MOhm with 0.8 pF. |
 | Start-up missed 40 us at ss (43 to 54 us after re-enable and from the long-disabled state). | With EN low Cc rests at the full supply. When VG drops at enable, the first stage's starved tail recharges it at about 0.02 V/us. | XPRESET holds MILLER at VDD while EN is low. Worst ss settle time 32.9 us. Three earlier tries are kept below. |
+| With the preset in place the IP drew 8.3 uA with EN low (`supply` at tt in the CI run, idd_off). | The preset's current ran through Rz into STAGE1, forward-biased the output input device's drain into its floating tail well, and returned through the other input device and the load. | XNULLSWITCH opens Rz from STAGE1 while EN is low: 18.8 nA (`signoff sim ... supply --corner tt`). A project row now bounds the disabled current at tt to 100 nA. |
+| The disabled current at ff, 125 C was 6.8 uA (`signoff sim ... supply --corner ff`). | The start-up pull-down (lvt, L 0.35) leaks about 5 uA with gate, source and well at VDD. | A foot switch (XMFOOT) opens its path while EN is low: 2.2 nA at tt and 0.77 uA at ff, 125 C. |
 
 Tries on the ss start-up before the Miller preset, each at ss, -40 C: a 1.5 times larger tail gave 39.8 us but cut the margin at ff, 125 C to 58.9 degrees and the gain margin to 6.9 dB; a faster bias filter gave 47.6 us; a shorter second-stage device gave no gain.
 
@@ -52,15 +54,15 @@ These runs were made once, at tt with the schematic, as the design review asked.
 
 ## Crossings
 
-`make crossings` runs transfer, loop and start-up at the crossings of the ranges through `tools/crossings.toml`. It was run once with the first cut, and every row checked there held.
+`make crossings` runs transfer, loop and start-up at the crossings of the ranges through `tools/crossings.toml`. It was run once on the committed first cut (with the Miller preset and both power-down switches), and every row checked there held.
 
 | Crossing | Slope (mV/K) | Linearity (K) | Least margin (V) | Phase margin (deg) | Settle time (us) |
 |---|---|---|---|---|---|
-| ff, 1.62 V, res and cap low | 2.9994 | 0.174 | MP3 0.134, pair 0.169 | 64.98 | 29.6 |
-| tt, res and cap high | 2.9926 | 0.263 | pair 0.242 | 72.46 | 35.2 |
-| tt, res and cap low | 3.0084 | 0.296 | pair 0.239 | 64.85 | 28.1 |
-| ff, 1.98 V, res and cap high | 2.9945 | 0.311 | pair 0.172 | 73.44 | 36.8 |
-| ss, 1.62 V, res and cap low | 3.0017 | 0.188 | tail 0.123, MP3 0.140 | 64.28 | 27.4 |
+| ff, 1.62 V, res and cap low | 2.9993 | 0.173 | MP3 0.134, pair 0.169 | 65.10 | 22.4 |
+| tt, res and cap high | 2.9925 | 0.261 | pair 0.242 | 72.55 | 26.4 |
+| tt, res and cap low | 3.0083 | 0.295 | pair 0.239 | 64.94 | 21.1 |
+| ff, 1.98 V, res and cap high | 2.9944 | 0.303 | pair 0.172 | 73.49 | 25.8 |
+| ss, 1.62 V, res and cap low | 3.0016 | 0.186 | tail 0.123, MP3 0.140 | 64.54 | 27.4 |
 
 ## Open
 
@@ -73,6 +75,6 @@ The error at 125 C after correction misses the limit. In the CI run's 30 samples
 
 A fit of each sample's error at 125 C against its offset gives 2.0 K/mV and leaves 0.80 K sigma that the amplifier does not explain (pnp XTI, mirror drift). So even a perfect amplifier leaves about 2.4 K at 3 sigma plus the +0.6 K mean, which is why attempt 2 was not kept: it still missed the row, cut the gain margin at ff, 125 C from 10.0 to 8.2 dB and moved the ss start-up from 32.9 us to 37.4 us. Closing the row needs the mean and the non-amplifier spread reduced together.
 
-With EN low at ff, 125 C the start-up pull-down leaks about 5.3 uA, so the disabled current there is 6.8 uA (17 nA at tt, 27 C). No row bounds it.
+With EN low the IP draws 2.2 nA at tt, 1.4 nA at ss and 0.77 uA at ff, 125 C (`signoff sim ... supply`), where the large lvt mirrors leak. Only the tt figure is bounded, by the project's own row.
 
 VOUT rises close to VDD for a few microseconds at each start, because the start-up leg pulls VG low. The start-up bench prints it as overshoot (up to 1.2 V).
