@@ -22,20 +22,21 @@ This is the first cut: every block is transistors with estimated wire loads, and
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | VOUT against 3.00 mV/K x T, typical | at most 3 % | 0.218 % | tt | met |
-| VOUT against 3.00 mV/K x T, every corner | at most 3 % | 0.319 % | ss | met |
+| VOUT against 3.00 mV/K x T, every corner | at most 3 % | 0.322 % | ss | met |
 | Slope, -40 to 125 C, untrimmed | 2.91 to 3.09 mV/K | 2.986 mV/K | ss | met |
-| Deviation from the best-fit line | at most 0.5 K | 0.355 K | ff | met |
-| Error at -40 C after the 27 C correction, 3 sigma | within +-3.0 K | +2.18 K | tt, 30 samples | met |
-| Error at 125 C after the 27 C correction, 3 sigma | within +-3.0 K | +3.77 K | tt, 30 samples | missed, pending |
+| Deviation from the best-fit line | at most 0.5 K | 0.349 K | ff | met |
+| Error at -40 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | -1.68 to +2.25 K | tt, 30 samples | met |
+| Error at 125 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | -2.64 to +3.86 K | tt, 30 samples | missed, pending |
 | Output noise, 10 Hz to 10 kHz | at most 0.08 K rms | 0.053 K | tt | met |
-| Loop phase margin | at least 55 deg | 65.6 deg | ff, 125 C | met |
-| Start-up settle time | at most 40 us | 32.9 us | ss, -40 C | met |
+| Loop phase margin | at least 55 deg | 65.7 deg | ff, 125 C | met |
+| Start-up settle time | at most 40 us | 32.8 us | ss, -40 C | met |
 | Supply current, enabled | at most 60 uA | 25.5 uA | tt | met |
 | Python model against the transistors | at most 0.2 K | not built | | pending |
 | Amplifier input offset, sigma (project row) | at most 0.5 mV | 0.357 mV | tt, 30 samples | met |
 | VG overshoot after a 50 nA step into VB (project row) | at most 16 % | 12.1 % | ff, -40 C | met |
+| Supply current with EN low (project row) | at most 100 nA | 2.2 nA | tt | met |
 
-The stretch rows are printed and gate nothing: noise 0.053 K against 0.04 K, and the corrected error 2.18 K cold and 3.77 K hot against 2.0 K. Both stretch rows are out of reach with the kit's models by analysis (pnp flicker noise alone is 0.036 K, and the pnp XTI mismatch alone is 1.86 K at 3 sigma). What is still open is listed in `signoff/pending`, and `doc/design_notes.md` says why.
+The stretch rows are printed and gate nothing: noise 0.053 K against 0.04 K, and the corrected error reaching 2.25 K cold and 3.86 K hot against 2.0 K. Both stretch rows are out of reach with the kit's models by analysis (pnp flicker noise alone is 0.036 K, and the pnp XTI mismatch alone is 1.86 K at 3 sigma). What is still open is listed in `signoff/pending`, and `doc/design_notes.md` says why.
 
 ## Pins
 
@@ -43,7 +44,7 @@ The stretch rows are printed and gate nothing: noise 0.053 K against 0.04 K, and
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground, also the pnp collectors (substrate) |
-| EN | input | 1.8 V logic. High runs the sensor; low pulls VG to VDD and leaves only leakage (17 nA at tt, 27 C) |
+| EN | input | 1.8 V logic. High runs the sensor; low pulls VG to VDD and leaves only leakage (2.2 nA at tt, 27 C, and 0.77 uA at ff, 125 C) |
 | VOUT | output | 3.00 mV/K x T through the 180 kOhm output resistor. Load it with the ADC input only (5 pF), since any DC load changes the gain |
 
 ## Use

@@ -66,14 +66,14 @@ These runs were made once, at tt with the schematic, as the design review asked.
 
 ## Open
 
-The error at 125 C after correction misses the limit. In the CI run's 30 samples the mean is +0.62 K and 3 sigma is 3.14 K, so mean plus 3 sigma reaches 3.77 K against 3.0 K. The kit's pnp XTI mismatch (about 0.62 K sigma) and the amplifier's offset (0.34 mV sigma, about 0.6 K) dominate, and the mean adds 0.6 K. Two attempts are recorded, both at tt with 30 samples:
+The error at 125 C after correction misses the limit. In the CI run's 30 samples the mean is +0.61 K and 3 sigma is 3.25 K, so mean plus 3 sigma reaches 3.86 K against 3.0 K. The kit's pnp XTI mismatch (about 0.62 K sigma) and the amplifier's offset (0.34 mV sigma, about 0.6 K) dominate, and the mean adds 0.6 K. Two attempts are recorded, both at tt with 30 samples:
 
 | Attempt | Change | Offset sigma (mV) | Error at 125 C, mean and 3 sigma (K) | Mean + 3 sigma (K) |
 |---|---|---|---|---|
-| 1 | first cut, pair 640/6 | 0.357 | +0.62, 3.14 | 3.77 |
+| 1 | first cut, pair 640/6, before the two power-down switches | 0.357 | +0.62, 3.14 | 3.77 |
 | 2 | pair 850/8 (1.8 times the area) | 0.281 | +0.61, 2.95 | 3.56 |
 
-A fit of each sample's error at 125 C against its offset gives 2.0 K/mV and leaves 0.80 K sigma that the amplifier does not explain (pnp XTI, mirror drift). So even a perfect amplifier leaves about 2.4 K at 3 sigma plus the +0.6 K mean, which is why attempt 2 was not kept: it still missed the row, cut the gain margin at ff, 125 C from 10.0 to 8.2 dB and moved the ss start-up from 32.9 us to 37.4 us. Closing the row needs the mean and the non-amplifier spread reduced together.
+Adding the power-down switches changed the order of the mismatch draws, so the committed circuit's 30 samples differ from attempt 1's and read 3.86 K. The spread between the two is the estimate's own sampling error, about 13 % on sigma. A fit of each sample's error at 125 C against its offset gives 2.0 K/mV and leaves 0.80 K sigma that the amplifier does not explain (pnp XTI, mirror drift). So even a perfect amplifier leaves about 2.4 K at 3 sigma plus the +0.6 K mean, which is why attempt 2 was not kept: it still missed the row, cut the gain margin at ff, 125 C from 10.0 to 8.2 dB and moved the ss start-up from 32.9 us to 37.4 us. Closing the row needs the mean and the non-amplifier spread reduced together.
 
 With EN low the IP draws 2.2 nA at tt, 1.4 nA at ss and 0.77 uA at ff, 125 C (`signoff sim ... supply`), where the large lvt mirrors leak. Only the tt figure is bounded, by the project's own row.
 
