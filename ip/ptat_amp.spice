@@ -57,7 +57,8 @@ XTAIL TAIL VBPFILTER TAILSOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6
 XRTAIL TAILSOURCE VDD VSS sky130_fd_pr__res_high_po w=0.69 l=6.5
 
 * input pair, each well on TAIL
-* gm/ID 20 at L 4 to 8, tt: 0.002 uA/um; 3840 um2 each for 0.25 mV offset
+* gm/ID 20 at L 4 to 8, tt: 0.002 uA/um; 3840 um2 each, 0.25 mV offset sigma by estimate
+* (0.36 mV over the 30 sign-off samples)
 XINA DIODE VA TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=640 l=6 ad=185.6 as=185.6 pd=1280.6 ps=1280.6
 XINB STAGE1 VB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=640 l=6 ad=185.6 as=185.6 pd=1280.6 ps=1280.6
 

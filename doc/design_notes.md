@@ -9,8 +9,8 @@ The four blocks were sized from the gm/ID tables of `make gmid` (build/gmid/CORN
 | Block | Sizing |
 |---|---|
 | ptat_core, ptat_output | MP1 to MP3 are pfet_01v8_lvt 430/6 in weak inversion (gm/ID 17 at 27 C), each on 8 res_high_po units (28.7 kOhm, 0.14 V at 27 C). R1 is 3 units, R_out 49.5 units. |
-| ptat_amp | Pair 640/6 (3,840 um2 each) on a 2.3 uA tail, nfet load 160/16, second stage 226/4 against 80/4 at 5 uA, Cc 4.93 pF with Rz 116 kOhm. The bias leg is a quarter copy of the mirror unit and reaches the tail and second-stage load through a 1 MOhm filter. |
-| ptat_startup | A 4/1 replica on VG against a 16-device weak sink switched by EN, pulling VG down through a pfet_01v8_lvt 16/0.35 whose well sits on VG. |
+| ptat_amp | Pair 640/6 (3,840 um2 each) on a 2.3 uA tail, nfet load 160/16, second stage 226/4 against 80/4 at 5 uA, Cc 4.93 pF with Rz 116 kOhm. The bias leg is a quarter copy of the mirror unit and reaches the tail and second-stage load through a 1 MOhm filter. While EN is low a switch holds the far plate of Cc at VDD and another opens Rz from STAGE1. |
+| ptat_startup | A 4/1 replica on VG against a 16-device weak sink switched by EN, pulling VG down through a pfet_01v8_lvt 16/0.35 whose well sits on VG, with a foot switch that opens it while EN is low. |
 
 The mirror unit is set by three needs together. L 6 gives the channel-length modulation that offsets the pnp's curvature, W/L near 70 with 8 units of degeneration holds MP3 in saturation at ss, 1.62 V, 125 C, and the area keeps the mirror drift near 0.15 K sigma. That puts 7,740 um2 of gate on VG (14 pF measured by AC at VG), about five times the plan's allowance, so the amplifier was redesigned against it.
 
