@@ -305,10 +305,10 @@ def read_noise_totals(path):
     if "onoise_total" not in values:
         raise MeasureError(f"{path}: no onoise_total line")
     totals = {"onoise_total": values.pop("onoise_total")}
-    names = sorted(values)
+    names = set(values)
     power = {}
-    for index, name in enumerate(names):
-        if index > 0 and _is_component(names, name):
+    for name in sorted(names):
+        if _is_component(names, name):
             continue
         match = _DEVICE_PREFIX.match(name)
         if not match:
