@@ -78,3 +78,5 @@ Adding the power-down switches changed the order of the mismatch draws, so the c
 With EN low the IP draws 2.2 nA at tt, 1.4 nA at ss and 0.77 uA at ff, 125 C (`signoff sim ... supply`), where the large lvt mirrors leak. Only the tt figure is bounded, by the project's own row.
 
 VOUT rises close to VDD for a few microseconds at each start, because the start-up leg pulls VG low. The start-up bench prints it as overshoot (up to 1.2 V).
+
+The input pair runs at an inversion coefficient near 0.08 (gm/ID 19.6), not the 0.01 to 0.03 of the headroom plan. Going deeper would cost the pair's margin at ff, 125 C. At ss the pair still keeps 0.31 V of VSD - VDSAT and the tail 0.14 V over the sweep (`signoff sim ... transfer --corner ss`).
