@@ -44,10 +44,11 @@ CROSSINGS := ff_low_supply tt_passives_high tt_passives_low ff_passives_high ss_
 crossings:
 	@mkdir -p build
 	@rm -f build/crossings.txt
+	@{ sed 's/^include = .*/&\nname = "gotempsense-crossings"/' $(CONFIG); cat tools/crossings_corners.toml; } > build/crossings.toml
 	@for corner in $(CROSSINGS); do \
 	  for bench in transfer loop startup; do \
 	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim tools/crossings.toml $$bench --corner $$corner --samples 0 2>&1 \
+	    signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 2>&1 \
 	      | grep -v "^Not a sign-off" | tee -a build/crossings.txt || exit 1; \
 	  done; \
 	done

@@ -23,7 +23,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vout) v(xdut.va) v(xdut.vb) v(xdut.vg) vsupply#branch
+save v(vout) v(xdut.va) v(xdut.vb) v(xdut.vg)
 save @m.xdut.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xamp.xina.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xina.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xamp.xinb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xinb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -36,8 +36,7 @@ dc temp -40 125 5
 let va = v(xdut.va)
 let vb = v(xdut.vb)
 let vg = v(xdut.vg)
-let idd = -i(vsupply)
-wrdata transfer.dat v(vout) va vb vg idd
+wrdata transfer.dat v(vout) va vb vg
 
 * saturation margins of the amplifier and MP3
 let vds_tail = @m.xdut.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]

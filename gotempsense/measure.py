@@ -223,14 +223,15 @@ def loop_margins(frequency, loop_gain):
     index = below[0]
     crossover = _log_crossing(frequency, np.log10(magnitude), index, 0.0)
     phase = np.unwrap(np.angle(loop_gain))
+    phase = phase - _low_frequency_phase(phase)
 
     # negative feedback has T near +|T| at low frequency, so the margin is 180 + phase
     phase_at_crossover = np.interp(np.log10(crossover), np.log10(frequency[index - 1:index + 1]),
                                    phase[index - 1:index + 1])
-    phase_margin = 180.0 + math.degrees(phase_at_crossover - _low_frequency_phase(phase))
+    phase_margin = 180.0 + math.degrees(phase_at_crossover)
 
     # gain margin where the phase reaches -180 relative to low frequency
-    relative = np.degrees(phase - _low_frequency_phase(phase))
+    relative = np.degrees(phase)
     past = np.nonzero(relative <= -180.0)[0]
     if past.size == 0:
         gain_margin = math.inf

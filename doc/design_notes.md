@@ -54,7 +54,7 @@ These runs were made once, at tt with the schematic, as the design review asked.
 
 ## Crossings
 
-`make crossings` runs transfer, loop and start-up at the crossings of the ranges through `tools/crossings.toml`. It was run once on the committed first cut (with the Miller preset and both power-down switches), and every row checked there held.
+`make crossings` runs transfer, loop and start-up at the crossings of the ranges through a configuration that it writes from the sign-off configuration and the corners in `tools/crossings_corners.toml`. It was run once on the committed first cut (with the Miller preset and both power-down switches), and every row checked there held.
 
 | Crossing | Slope (mV/K) | Linearity (K) | Least margin (V) | Phase margin (deg) | Settle time (us) |
 |---|---|---|---|---|---|
