@@ -3,7 +3,7 @@
 # Writes benches/gmid.sp: one nfet_01v8 and one pfet_01v8_lvt per length, gates swept together.
 import pathlib
 
-LENGTHS = [0.35, 0.5, 1, 2, 4, 6, 8, 16, 20]
+LENGTHS = [0.35, 0.5, 1, 2, 4, 4.5, 6, 8, 16, 20]
 WIDTH = 10
 TEMPS = [-40, 27, 125]
 DEVICES = [("n", "sky130_fd_pr__nfet_01v8", "nfet_01v8"), ("p", "sky130_fd_pr__pfet_01v8_lvt", "pfet_01v8_lvt")]
