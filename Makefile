@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: sim test gmid crossings clean
+.PHONY: sim test layout gmid mismatch crossings clean
 
 # Python packages the benches and tests import
 build/requirements.stamp: requirements.txt
@@ -15,12 +15,20 @@ build/requirements.stamp: requirements.txt
 	@touch $@
 
 # simulate the IP at typical and print VOUT against temperature
-sim: build/requirements.stamp
+sim: build/requirements.stamp layout
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
 	$(PYTHON) tools/print_transfer.py build/signoff/gotempsense.sim.transfer/spec/transfer/tt
 
+# drawn blocks, written from their scripts
+LAYOUTS := ptat_core ptat_amp
+layout: build/requirements.stamp $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/devices.py tools/write_core_blocks.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/$*.py $@
+
 # unit tests, then the whole sign-off run of each configuration
-test: build/requirements.stamp
+test: build/requirements.stamp layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
@@ -39,19 +47,51 @@ gmid: benches/gmid.sp
 	  $(PYTHON) tools/gmid_table.py build/gmid/$$corner || exit 1; \
 	done
 
+# mismatch of the corrected errors and the offset at tt, outside CI
+# signoff sim exits non-zero when a row misses, so the summary, which fails on any sample
+# missing, short or garbled, decides the target.
+SAMPLES := 300
+JOBS := 4
+mismatch: build/requirements.stamp layout
+	@rm -rf build/mismatch
+	signoff sim $(CONFIG) transfer --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch \
+	  || echo "mismatch: signoff sim exited non-zero, reading the samples anyway"
+	$(PYTHON) tools/mismatch_summary.py build/mismatch/spec/transfer --samples $(SAMPLES)
+
 # each block's shortest benches at the crossings of the ranges, outside CI
-CROSSINGS := ff_low_supply tt_passives_high tt_passives_low ff_passives_high ss_passives_low
-crossings:
-	@mkdir -p build
-	@rm -f build/crossings.txt
-	@{ sed 's/^include = .*/&\nname = "gotempsense-crossings"/' $(CONFIG); cat tools/crossings_corners.toml; } > build/crossings.toml
+# signoff sim exits non-zero on a missed row too, so its status counts as a failure only when no
+# row missed. Missed rows are listed in build/crossings.txt, and a bench that fails fails the target.
+CROSSINGS := ff_low_supply tt_passives_high tt_passives_low ff_passives_high ss_passives_low \
+  sf_low_supply_passives_high sf_low_supply_passives_low sf_high_supply_passives_high sf_high_supply_passives_low \
+  fs_low_supply_passives_high fs_low_supply_passives_low fs_high_supply_passives_high fs_high_supply_passives_low
+CROSSING_BENCHES := transfer loop startup
+crossings: build/requirements.stamp layout
+	@rm -rf build/crossings build/crossings.txt
+	@mkdir -p build/crossings
+	@touch build/crossings/missed build/crossings/failed
+	@{ sed -e '1,/^\[/{/^name = /d;s/^include = .*/&\nname = "gotempsense-crossings"/}' $(CONFIG); \
+	  cat tools/crossings_corners.toml; } > build/crossings.toml
 	@for corner in $(CROSSINGS); do \
-	  for bench in transfer loop startup; do \
+	  mkdir -p build/crossings/$$corner; \
+	  for bench in $(CROSSING_BENCHES); do \
 	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 2>&1 \
-	      | grep -v "^Not a sign-off" | tee -a build/crossings.txt || exit 1; \
+	    log=build/crossings/$$corner/$$bench.log; \
+	    signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
+	      --out build/crossings/$$corner/$$bench > $$log 2>&1; status=$$?; \
+	    if grep -q "^row .*missed" $$log; then \
+	      grep "^row .*missed" $$log | sed "s/^/$$corner $$bench: /" >> build/crossings/missed; \
+	    elif [ $$status -ne 0 ]; then \
+	      echo "$$corner $$bench: signoff sim failed, see $$log" >> build/crossings/failed; \
+	    fi; \
 	  done; \
 	done
+	@$(PYTHON) -c 'import sys; from gotempsense import measure; sys.exit(measure.crossings_table(sys.argv[1], sys.argv[2:]))' \
+	  build/crossings $(CROSSINGS) > build/crossings/table.txt || echo "table: a run gave no figures" >> build/crossings/failed
+	@{ echo "crossings of $(CONFIG)"; cat build/crossings/table.txt; \
+	  echo; echo "rows missed"; cat build/crossings/missed; \
+	  echo; echo "benches failed"; cat build/crossings/failed; } > build/crossings.txt
+	@cat build/crossings.txt
+	@test ! -s build/crossings/failed
 
 benches/gmid.sp: tools/gmid_deck.py
 	$(PYTHON) tools/gmid_deck.py

@@ -1,8 +1,4 @@
 gotempsense loop gain, double injection at the amplifier output
-.include ../ip/ptat_core.spice
-.include ../ip/ptat_amp.spice
-.include ../ip/ptat_startup.spice
-.include ../ip/ptat_output.spice
 
 * supply and enable through their source impedance
 * The supply is fed through 0.1 Ohm here, not 10 Ohm: the bias leg's current flows through the

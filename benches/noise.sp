@@ -1,8 +1,4 @@
 gotempsense output noise, 10 Hz to 10 kHz
-.include ../ip/ptat_core.spice
-.include ../ip/ptat_amp.spice
-.include ../ip/ptat_startup.spice
-.include ../ip/ptat_output.spice
 .include ../ip/gotempsense.spice
 
 * supply and enable through their source impedance
@@ -28,9 +24,11 @@ option numdgt=9
 dc temp -40 125 5
 wrdata noise_transfer.dat v(vout)
 
-* integrated noise with each device's share
+* integrated noise
+* Print the total alone, since the extracted blocks renumber their devices. The devices
+* bench gives the shares on the schematic.
 noise v(vout) vsupply dec 20 10 10k 1
 setplot noise2
-print all > noise_totals.txt
+print onoise_total > noise_totals.txt
 .endc
 .end

@@ -1,8 +1,4 @@
 gotempsense start-up, re-enable, long-disabled start and loop step
-.include ../ip/ptat_core.spice
-.include ../ip/ptat_amp.spice
-.include ../ip/ptat_startup.spice
-.include ../ip/ptat_output.spice
 
 * first copy: supply and enable ramp together, EN low 80 to 130 us, 50 nA step into VB at 200 us
 vsupply supply 0 pwl(0 0 10u {vdd})

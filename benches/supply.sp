@@ -1,8 +1,4 @@
 gotempsense supply current, enabled then disabled
-.include ../ip/ptat_core.spice
-.include ../ip/ptat_amp.spice
-.include ../ip/ptat_startup.spice
-.include ../ip/ptat_output.spice
 .include ../ip/gotempsense.spice
 
 * supply and enable ramp together, EN falls at 100 us

@@ -1,8 +1,4 @@
-gotempsense transfer, -40 to 125 C
-.include ../ip/ptat_core.spice
-.include ../ip/ptat_amp.spice
-.include ../ip/ptat_startup.spice
-.include ../ip/ptat_output.spice
+gotempsense transfer, -40 to 125 C, at the corner's supply and at both ends of the range
 .include ../ip/gotempsense.spice
 
 * supply and enable through their source impedance
@@ -23,38 +19,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vout) v(xdut.va) v(xdut.vb) v(xdut.vg)
-save @m.xdut.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xamp.xina.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xina.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xamp.xinb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xinb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xamp.xloada.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xloada.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xamp.xloadb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xloadb.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xamp.xdrive.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xamp.xdrive.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xamp.xsource.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xamp.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xout.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xout.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* sweep at the corner's supply
+* Probe top-cell nets only, since the extracted blocks renumber their devices.
 dc temp -40 125 5
 let va = v(xdut.va)
 let vb = v(xdut.vb)
 let vg = v(xdut.vg)
 wrdata transfer.dat v(vout) va vb vg
 
-* saturation margins of the amplifier and MP3
-let vds_tail = @m.xdut.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vds]
-let vdsat_tail = @m.xdut.xamp.xtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vds_pair_a = @m.xdut.xamp.xina.msky130_fd_pr__pfet_01v8_lvt[vds]
-let vdsat_pair_a = @m.xdut.xamp.xina.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vds_pair_b = @m.xdut.xamp.xinb.msky130_fd_pr__pfet_01v8_lvt[vds]
-let vdsat_pair_b = @m.xdut.xamp.xinb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vds_load_a = @m.xdut.xamp.xloada.msky130_fd_pr__nfet_01v8[vds]
-let vdsat_load_a = @m.xdut.xamp.xloada.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_load_b = @m.xdut.xamp.xloadb.msky130_fd_pr__nfet_01v8[vds]
-let vdsat_load_b = @m.xdut.xamp.xloadb.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_drive = @m.xdut.xamp.xdrive.msky130_fd_pr__nfet_01v8[vds]
-let vdsat_drive = @m.xdut.xamp.xdrive.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_source = @m.xdut.xamp.xsource.msky130_fd_pr__pfet_01v8_lvt[vds]
-let vdsat_source = @m.xdut.xamp.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let vds_mp3 = @m.xdut.xout.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]
-let vdsat_mp3 = @m.xdut.xout.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-wrdata headroom.dat vds_tail vdsat_tail vds_pair_a vdsat_pair_a vds_pair_b vdsat_pair_b vds_load_a vdsat_load_a vds_load_b vdsat_load_b vds_drive vdsat_drive vds_source vdsat_source vds_mp3 vdsat_mp3
+* sweep at 1.62 V, EN held at the supply
+alter vsupply dc = 1.62
+alter venable dc = 1.62
+dc temp -40 125 5
+wrdata supply_low.dat v(vout)
+
+* sweep at 1.98 V
+alter vsupply dc = 1.98
+alter venable dc = 1.98
+dc temp -40 125 5
+wrdata supply_high.dat v(vout)
 .endc
 .end

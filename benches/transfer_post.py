@@ -6,16 +6,6 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from gotempsense import measure  # noqa: E402
 
-HEADROOM = {
-    "tail": ["tail"],
-    "pair": ["pair_a", "pair_b"],
-    "load": ["load_a", "load_b"],
-    "second_stage_n": ["drive"],
-    "second_stage_p": ["source"],
-    "mp3": ["mp3"],
-}
-DEVICES = [device for devices in HEADROOM.values() for device in devices]
-
 
 def figures(run):
     table = measure.read_table(run / "transfer.dat", ["temp-sweep", "v(vout)", "va", "vb", "vg"])
@@ -25,12 +15,13 @@ def figures(run):
     result["vg_min"] = float(table["vg"].min())
     result["vg_max"] = float(table["vg"].max())
 
-    # least VSD - VDSAT over the sweep
-    headroom = measure.read_table(run / "headroom.dat",
-                                  [f"{kind}_{device}" for device in DEVICES for kind in ("vds", "vdsat")])
-    for group, devices in HEADROOM.items():
-        result[f"margin_{group}"] = min(
-            measure.least_margin(headroom[f"vds_{device}"], headroom[f"vdsat_{device}"]) for device in devices)
+    # supply sensitivity from the sweeps at both ends of the range
+    low = measure.read_table(run / "supply_low.dat", ["temp-sweep", "v(vout)"])
+    high = measure.read_table(run / "supply_high.dat", ["temp-sweep", "v(vout)"])
+    for sweep in (low, high):
+        if sweep["temp-sweep"].size != temp_c.size or (sweep["temp-sweep"] != temp_c).any():
+            raise measure.MeasureError("transfer: supply sweeps do not share the main sweep's temperatures")
+    result.update(measure.supply_figures(temp_c, table["v(vout)"], low["v(vout)"], high["v(vout)"]))
     return result
 
 

@@ -11,6 +11,9 @@ SLOPE_TARGET = 3.00e-3
 KELVIN = 273.15
 CORRECTION_KELVIN = 300.15
 RUNNING_TOLERANCE = 0.03
+SUPPLY_LOW = 1.62
+SUPPLY_HIGH = 1.98
+SUPPLY_TEMPS = {"cold": -40.0, "room": 27.0, "hot": 125.0}
 
 
 class MeasureError(Exception):
@@ -84,6 +87,42 @@ def report(bench, main):
         print(f"{name} = {value:.6g}")
 
 
+def read_figures(path):
+    """Figures printed by a post script as 'name = number', one a line. Any other line fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, separator, value = line.partition(" = ")
+        name = name.strip()
+        if not separator or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+            raise MeasureError(f"{path}:{number}: not a figure line: {line.strip()}")
+        try:
+            figure = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: bad value {value.strip()}") from None
+        if not math.isfinite(figure):
+            raise MeasureError(f"{path}:{number}: non-finite value for {name}")
+        if name in figures:
+            raise MeasureError(f"{path}:{number}: {name} printed twice")
+        figures[name] = figure
+    if not figures:
+        raise MeasureError(f"{path}: no figures")
+    return figures
+
+
+def pick_figures(path, names):
+    """The named figures of one run. A missing one fails."""
+    figures = read_figures(path)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
 # transfer
 
 def transfer_figures(temp_c, vout):
@@ -129,6 +168,9 @@ def corrected_reading(temp_c, vout):
 
 def value_at(temp_c, values, temp):
     temp_c = np.asarray(temp_c, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if temp_c.size < 2 or temp_c.size != values.size or np.any(np.diff(temp_c) <= 0):
+        raise MeasureError("need increasing temperatures, one value each")
     if not temp_c.min() <= temp <= temp_c.max():
         raise MeasureError(f"no point at {temp} C")
     return float(np.interp(temp, temp_c, values))
@@ -137,6 +179,27 @@ def value_at(temp_c, values, temp):
 def offset_mv(temp_c, va, vb):
     """Amplifier input offset as VA - VB at 27 C, in mV."""
     return value_at(temp_c, np.asarray(va) - np.asarray(vb), 27.0) * 1e3
+
+
+def supply_figures(temp_c, vout, vout_low, vout_high, span=SUPPLY_HIGH - SUPPLY_LOW):
+    """VOUT's supply sensitivity at -40, 27 and 125 C, and the largest change over the range in K.
+
+    Sensitivity is the change from the low to the high supply over the span, in %/V of VOUT at the
+    corner's own supply. supply_error is the largest change's magnitude read at 3.00 mV/K.
+    """
+    if span <= 0:
+        raise MeasureError("supply: span is not positive")
+    result = {}
+    largest = 0.0
+    for name, temp in SUPPLY_TEMPS.items():
+        nominal = value_at(temp_c, vout, temp)
+        if nominal <= 0:
+            raise MeasureError(f"supply: VOUT at {temp:g} C is not positive")
+        change = value_at(temp_c, vout_high, temp) - value_at(temp_c, vout_low, temp)
+        result[f"supply_sensitivity_{name}"] = 100.0 * change / span / nominal
+        largest = max(largest, abs(change) / SLOPE_TARGET)
+    result["supply_error"] = largest
+    return result
 
 
 def least_margin(vds, vdsat):
@@ -280,15 +343,11 @@ def noise_kelvin(noise_rms_volt, slope_mv_per_k):
     return noise_rms_volt / (slope_mv_per_k * 1e-3)
 
 
-_DEVICE_PREFIX = re.compile(r"^onoise_total[._](?:[a-z]\.)?")
+_DEVICE_PREFIX = re.compile(r"^onoise_total[._](?:([a-z])\.)?")
 
 
-def read_noise_totals(path):
-    """Integrated output noise (V rms) of each device, from ngspice's noise2 'print all'.
-
-    ngspice lists each noise generator under its element's name plus a suffix; an element's
-    total is the name that no shorter name prefixes. A resistor's head and body add in power.
-    """
+def _noise_values(path):
+    # every onoise_total line of a noise2 'print', by name
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
@@ -303,8 +362,29 @@ def read_noise_totals(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise MeasureError(f"{path}:{number}: bad value {value.strip()}") from None
+        if not math.isfinite(values[name.strip()]):
+            raise MeasureError(f"{path}:{number}: non-finite value")
     if "onoise_total" not in values:
         raise MeasureError(f"{path}: no onoise_total line")
+    return values
+
+
+def read_noise_total(path):
+    """Integrated output noise (V rms) of the whole circuit, from ngspice's noise2 'print'."""
+    total = _noise_values(path)["onoise_total"]
+    if total <= 0:
+        raise MeasureError(f"{path}: onoise_total is not positive")
+    return total
+
+
+def read_noise_totals(path, keep_kind=False):
+    """Integrated output noise (V rms) of each device, from ngspice's noise2 'print all'.
+
+    ngspice lists each noise generator under its element's name plus a suffix; an element's
+    total is the name that no shorter name prefixes. A resistor's head and body add in power.
+    With keep_kind, a device inside a subcircuit keeps its element letter (r.xdut.xcore.xr1_1).
+    """
+    values = _noise_values(path)
     totals = {"onoise_total": values.pop("onoise_total")}
     names = set(values)
     power = {}
@@ -318,6 +398,8 @@ def read_noise_totals(path):
         device = element.rsplit(".", 1)[0] if "." in element else element
         if not device:
             raise MeasureError(f"{path}: unexpected noise name {name}")
+        if keep_kind and match.group(1):
+            device = f"{match.group(1)}.{device}"
         power[device] = power.get(device, 0.0) + values[name] ** 2
     if not power:
         raise MeasureError(f"{path}: no device noise lines")
@@ -346,3 +428,86 @@ def noise_shares(device_noise, total, groups):
             raise MeasureError(f"noise: no device matches group {name}")
         shares[name] = 100.0 * sum(value ** 2 for value in members) / total ** 2
     return shares
+
+
+# mismatch
+
+def read_samples(folder, corner, count, names):
+    """Named figures of samples 1 to count at one corner, each from its run's post.log."""
+    if count < 2:
+        raise MeasureError("mismatch: need at least two samples")
+    folder = pathlib.Path(folder)
+    samples = {name: [] for name in names}
+    for index in range(1, count + 1):
+        figures = pick_figures(folder / f"{corner}_sample_{index}" / "post.log", names)
+        for name in names:
+            samples[name].append(figures[name])
+    return {name: np.array(values) for name, values in samples.items()}
+
+
+def spread(values):
+    """Mean, sigma (n - 1 in the divisor, as signoff takes it) and mean -+ 3 sigma of samples."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("mismatch: need at least two samples")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("mismatch: non-finite sample")
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+
+
+# crossings
+
+MAIN_FIGURES = {
+    "transfer": ["slope", "linearity", "ptat_error", "supply_error"],
+    "loop": ["phase_margin", "crossover"],
+    "startup": ["settle_time", "step_overshoot"],
+}
+
+
+def _run_temperature(crossing, name):
+    # run folders are CROSSING, or CROSSING_temp_T for each temperature of a row's at-list
+    if name == crossing:
+        return None
+    prefix = f"{crossing}_temp_"
+    if not name.startswith(prefix):
+        return False
+    try:
+        return float(name[len(prefix):])
+    except ValueError:
+        return False
+
+
+def crossing_line(folder, crossing, bench, names=None):
+    """One table line: the main figures of each run of a bench at one crossing."""
+    names = names or MAIN_FIGURES[bench]
+    runs = pathlib.Path(folder) / "spec" / bench
+    if not runs.is_dir():
+        raise MeasureError(f"{runs}: missing")
+    found = []
+    for run in runs.iterdir():
+        temp = _run_temperature(crossing, run.name)
+        if temp is not False:
+            found.append((-math.inf if temp is None else temp, temp, run))
+    if not found:
+        raise MeasureError(f"{runs}: no run at {crossing}")
+    parts = []
+    for _, temp, run in sorted(found):
+        figures = pick_figures(run / "post.log", names)
+        values = "  ".join(f"{name} {figures[name]:.5g}" for name in names)
+        parts.append(values if temp is None else f"{temp:g} C: {values}")
+    return f"{crossing:<32} {bench:<9} " + " | ".join(parts)
+
+
+def crossings_table(root, crossings, benches=("transfer", "loop", "startup")):
+    """Print a line per crossing and bench from root/CROSSING/BENCH, and return 1 if any failed."""
+    failed = 0
+    for crossing in crossings:
+        for bench in benches:
+            try:
+                print(crossing_line(pathlib.Path(root) / crossing / bench, crossing, bench))
+            except MeasureError as error:
+                print(f"{crossing:<32} {bench:<9} failed: {error}")
+                failed = 1
+    return failed

@@ -111,6 +111,51 @@ def test_least_margin_picks_smallest_in_both_orders():
     assert measure.least_margin(-vds, -vdsat) == pytest.approx(0.02)
 
 
+def test_supply_sensitivity_of_known_change():
+    # 1.62 V reads 0.5 % low and 1.98 V 1 % high: 1.5 % over 0.36 V everywhere
+    vout = 3.0e-3 * (TEMPS + measure.KELVIN)
+    figures = measure.supply_figures(TEMPS, vout, vout * 0.995, vout * 1.01)
+    for name in ("cold", "room", "hot"):
+        assert figures[f"supply_sensitivity_{name}"] == pytest.approx(1.5 / 0.36, rel=1e-9)
+    assert figures["supply_error"] == pytest.approx(0.015 * 398.15, rel=1e-9)
+
+
+def test_supply_sensitivity_sign_follows_the_supply():
+    vout = 3.0e-3 * (TEMPS + measure.KELVIN)
+    falling = measure.supply_figures(TEMPS, vout, vout + 1.0e-3, vout - 1.0e-3)
+    assert falling["supply_sensitivity_room"] == pytest.approx(-100 * 2.0e-3 / 0.36 / (3.0e-3 * 300.15))
+    assert falling["supply_error"] == pytest.approx(2.0 / 3.0)
+
+
+def test_supply_sensitivity_is_relative_to_the_corner_supply():
+    vout = 3.0e-3 * (TEMPS + measure.KELVIN)
+    single = measure.supply_figures(TEMPS, vout, vout - 0.5e-3, vout + 0.5e-3)
+    double = measure.supply_figures(TEMPS, 2 * vout, vout - 0.5e-3, vout + 0.5e-3)
+    assert double["supply_sensitivity_hot"] == pytest.approx(single["supply_sensitivity_hot"] / 2)
+    assert double["supply_error"] == pytest.approx(single["supply_error"])
+
+
+def test_supply_error_picks_largest_in_both_orders():
+    # +1 mV at -40 C and -2 mV at 125 C, then the other way round
+    vout = 3.0e-3 * (TEMPS + measure.KELVIN)
+    change = np.interp(TEMPS, [-40, 125], [1.0e-3, -2.0e-3])
+    first = measure.supply_figures(TEMPS, vout, vout, vout + change)
+    assert first["supply_error"] == pytest.approx(2.0 / 3.0)
+    assert first["supply_sensitivity_cold"] > 0 > first["supply_sensitivity_hot"]
+    change = np.interp(TEMPS, [-40, 125], [-2.0e-3, 1.0e-3])
+    second = measure.supply_figures(TEMPS, vout, vout, vout + change)
+    assert second["supply_error"] == pytest.approx(2.0 / 3.0)
+    assert second["supply_sensitivity_cold"] < 0 < second["supply_sensitivity_hot"]
+
+
+def test_supply_sweep_that_misses_an_end_fails():
+    vout = 3.0e-3 * (TEMPS + measure.KELVIN)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_figures(TEMPS[:-2], vout[:-2], vout[:-2], vout[:-2])
+    with pytest.raises(measure.MeasureError):
+        measure.supply_figures(TEMPS, vout, vout[:-1], vout)
+
+
 # files
 
 def test_missing_file_fails(tmp_path):
@@ -143,6 +188,111 @@ def test_complex_table_pairs_columns(tmp_path):
     path.write_text(" frequency v(a) v(b)\n 1 2 3\n 10 4 5\n")
     with pytest.raises(measure.MeasureError):
         measure.read_complex_table(path, ["v(a)"])
+
+
+def test_figures_read_back():
+    path = CASES / "garbled_post.log"
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(path)
+    figures = measure.read_figures(CASES / "short_post.log")
+    assert figures == {"slope": 2.9993, "linearity": 0.2747, "error_cold": 0.2827}
+
+
+def test_figures_missing_from_a_run_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.pick_figures(CASES / "short_post.log", ["error_cold", "error_hot"])
+    with pytest.raises(measure.MeasureError):
+        measure.pick_figures(CASES / "failed_post.log", ["error_cold"])
+
+
+@pytest.mark.parametrize("text", ["", "slope = 3\nslope = 3\n", "slope = nan\n", "slope 3\n",
+                                  "slope = 3 mV/K\n"])
+def test_bad_figure_files_fail(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_figures(path)
+
+
+# mismatch
+
+def write_samples(folder, values, corner="tt"):
+    # one post.log a sample, as signoff lays out a bench's runs
+    for index, (cold, hot, offset) in enumerate(values, start=1):
+        run = folder / f"{corner}_sample_{index}"
+        run.mkdir(parents=True)
+        run.joinpath("post.log").write_text(
+            f"slope = 3.0\nerror_cold = {cold!r}\nerror_hot = {hot!r}\noffset = {offset!r}\n")
+
+
+def test_spread_of_known_samples():
+    spread = measure.spread([1.0, 2.0, 3.0, 4.0])
+    sigma = math.sqrt(5.0 / 3.0)
+    assert spread["mean"] == pytest.approx(2.5)
+    assert spread["sigma"] == pytest.approx(sigma)
+    assert spread["low"] == pytest.approx(2.5 - 3 * sigma)
+    assert spread["high"] == pytest.approx(2.5 + 3 * sigma)
+    assert measure.spread([2.0, 4.0, 6.0, 8.0])["sigma"] == pytest.approx(2 * sigma)
+    assert measure.spread([-1.0, -2.0, -3.0, -4.0])["high"] == pytest.approx(-2.5 + 3 * sigma)
+
+
+def test_spread_needs_two_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.spread([1.0])
+
+
+def test_samples_read_in_order(tmp_path):
+    write_samples(tmp_path, [(0.1, 0.5, 0.2), (-0.3, 0.7, -0.4), (0.2, 0.4, 0.3)])
+    samples = measure.read_samples(tmp_path, "tt", 3, ["error_cold", "offset"])
+    assert list(samples["error_cold"]) == [0.1, -0.3, 0.2]
+    assert list(samples["offset"]) == [0.2, -0.4, 0.3]
+
+
+def test_missing_short_or_garbled_sample_fails(tmp_path):
+    write_samples(tmp_path, [(0.1, 0.5, 0.2), (-0.3, 0.7, -0.4), (0.2, 0.4, 0.3)])
+    with pytest.raises(measure.MeasureError, match="sample_4"):
+        measure.read_samples(tmp_path, "tt", 4, ["error_cold"])
+    (tmp_path / "tt_sample_2/post.log").write_text((CASES / "short_post.log").read_text())
+    with pytest.raises(measure.MeasureError, match="sample_2"):
+        measure.read_samples(tmp_path, "tt", 3, ["error_cold", "offset"])
+    (tmp_path / "tt_sample_2/post.log").write_text((CASES / "garbled_post.log").read_text())
+    with pytest.raises(measure.MeasureError, match="sample_2"):
+        measure.read_samples(tmp_path, "tt", 3, ["error_cold"])
+
+
+# crossings
+
+def write_run(folder, bench, run, text):
+    path = folder / "spec" / bench / run
+    path.mkdir(parents=True)
+    path.joinpath("post.log").write_text(text)
+
+
+def test_crossing_line_orders_temperatures(tmp_path):
+    for temp, margin in [("125", 61.5), ("-40", 66.25), ("27", 64.0)]:
+        write_run(tmp_path, "loop", f"sf_low_temp_{temp}", f"phase_margin = {margin}\ncrossover = 1e5\n")
+    write_run(tmp_path, "loop", "sf_low_passives_high_temp_27", "phase_margin = 10\ncrossover = 1e5\n")
+    line = measure.crossing_line(tmp_path, "sf_low", "loop")
+    assert line.index("-40 C: phase_margin 66.25") < line.index("27 C: phase_margin 64 ") < line.index(
+        "125 C: phase_margin 61.5")
+    assert "phase_margin 10 " not in line
+
+
+def test_crossing_line_of_a_failed_run_fails(tmp_path):
+    write_run(tmp_path, "transfer", "ss_low", (CASES / "failed_post.log").read_text())
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_line(tmp_path, "ss_low", "transfer")
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_line(tmp_path, "ff_low", "transfer")
+
+
+def test_crossings_table_reports_failure(tmp_path, capsys):
+    write_run(tmp_path / "tt_high" / "transfer", "transfer", "tt_high",
+              "slope = 3.01\nlinearity = 0.3\nptat_error = 0.4\nsupply_error = 0.8\n")
+    assert measure.crossings_table(tmp_path, ["tt_high"], ["transfer"]) == 0
+    assert "slope 3.01" in capsys.readouterr().out
+    assert measure.crossings_table(tmp_path, ["tt_high"], ["transfer", "loop"]) == 1
+    assert "failed" in capsys.readouterr().out
 
 
 # start-up
@@ -273,6 +423,26 @@ def test_noise_totals_sum_generators_by_device():
         "mirror": r"xdut\.xcore\.xmp", "pnp": r"xdut\.xcore\.xq"})
     assert shares["mirror"] == pytest.approx(36.0)
     assert shares["pnp"] == pytest.approx(64.0)
+
+
+def test_noise_shares_by_element_kind():
+    totals = measure.read_noise_totals(CASES / "noise_totals_devices.txt", keep_kind=True)
+    total = totals.pop("onoise_total")
+    assert totals["r.xdut.xcore.xr1_2"] == pytest.approx(2e-5)
+    assert totals["renable"] == pytest.approx(1e-6)
+    shares = measure.noise_shares(totals, total, {
+        "resistors": r"r\.xdut\.", "pnp": r"q\.", "mirrors": r"m\.xdut\.x(core|out)\.xmp"})
+    assert shares["resistors"] == pytest.approx(10.94, rel=1e-6)
+    assert shares["pnp"] == pytest.approx(29.0, rel=1e-6)
+    assert shares["mirrors"] == pytest.approx(7.25, rel=1e-6)
+
+
+def test_noise_total_alone():
+    assert measure.read_noise_total(CASES / "noise_totals_devices.txt") == pytest.approx(1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_total(CASES / "noise_totals_garbled.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.read_noise_total(CASES / "short_post.log")
 
 
 def test_noise_group_with_no_device_fails():

@@ -22,6 +22,9 @@ def test_series_source_reads_back_in_both_polarities(tmp_path):
     deck = (ROOT / "tests/cases/offset_source.sp").read_text()
     title, _, body = deck.partition("\n")
     (folder / "run.sp").write_text(f"{title}\n.lib {library} tt\n{body}")
+
+    # bin multi-finger devices on W/nf, as the kit's own ngspice start-up file does
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=300, check=False)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]

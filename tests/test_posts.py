@@ -81,36 +81,124 @@ def test_startup_fails_on_missing_record(tmp_path):
     assert code != 0 and not figures
 
 
-def write_headroom(path, points):
-    # every device 0.2 V clear except one pair device, which dips to 0.05 V at one point
-    columns = {}
-    for device in ["tail", "pair_a", "pair_b", "load_a", "load_b", "drive", "source", "mp3"]:
-        columns[f"vds_{device}"] = np.full(points, -0.5)
-        columns[f"vdsat_{device}"] = np.full(points, -0.3)
-    columns["vds_pair_b"][points // 2] = -0.35
-    write_table(path, columns)
+def write_transfer(folder, slope=3.03e-3, low=0.999, high=1.002):
+    # main sweep, then the same line scaled at 1.62 V and at 1.98 V
+    temps = np.arange(-40.0, 126.0, 5.0)
+    vout = slope * (temps + measure.KELVIN)
+    va = np.full(temps.size, 0.7)
+    write_table(folder / "transfer.dat", {"temp-sweep": temps, "v(vout)": vout, "va": va,
+                                          "vb": va - 0.4e-3, "vg": np.linspace(0.9, 1.1, temps.size)})
+    write_table(folder / "supply_low.dat", {"temp-sweep": temps, "v(vout)": vout * low})
+    write_table(folder / "supply_high.dat", {"temp-sweep": temps, "v(vout)": vout * high})
 
 
 def test_transfer_post_prints_figures(tmp_path):
-    temps = np.arange(-40.0, 126.0, 5.0)
-    vout = 3.03e-3 * (temps + measure.KELVIN)
-    va = np.full(temps.size, 0.7)
-    write_table(tmp_path / "transfer.dat", {"temp-sweep": temps, "v(vout)": vout, "va": va,
-                                            "vb": va - 0.4e-3, "vg": np.linspace(0.9, 1.1, temps.size)})
-    write_headroom(tmp_path / "headroom.dat", temps.size)
+    write_transfer(tmp_path)
     code, figures, error = run_post("transfer_post.py", tmp_path)
     assert code == 0, error
-    assert figures["margin_pair"] == pytest.approx(0.05)
-    assert figures["margin_tail"] == pytest.approx(0.2)
     assert figures["slope"] == pytest.approx(3.03, rel=1e-6)
     assert figures["ptat_error"] == pytest.approx(1.0, rel=1e-4)
     assert figures["offset"] == pytest.approx(0.4, rel=1e-6)
     assert figures["vg_min"] == pytest.approx(0.9)
+    assert figures["vg_max"] == pytest.approx(1.1)
+    assert figures["supply_sensitivity_room"] == pytest.approx(0.3 / 0.36, rel=1e-5)
+    assert figures["supply_error"] == pytest.approx(0.003 * 3.03 / 3.00 * 398.15, rel=1e-5)
+    assert not any(name.startswith("margin") for name in figures)
+
+
+def test_transfer_post_reads_supply_sign(tmp_path):
+    write_transfer(tmp_path, low=1.002, high=0.999)
+    code, figures, error = run_post("transfer_post.py", tmp_path)
+    assert code == 0, error
+    assert figures["supply_sensitivity_cold"] == pytest.approx(-0.3 / 0.36, rel=1e-5)
+
+
+def test_transfer_post_fails_without_supply_sweep(tmp_path):
+    write_transfer(tmp_path)
+    (tmp_path / "supply_high.dat").unlink()
+    code, figures, _ = run_post("transfer_post.py", tmp_path)
+    assert code != 0 and not figures
 
 
 def test_transfer_post_fails_on_garbled_record(tmp_path):
+    write_transfer(tmp_path)
     (tmp_path / "transfer.dat").write_text((ROOT / "tests/cases/garbled_transfer.dat").read_text())
     code, figures, _ = run_post("transfer_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_noise_post_reads_total(tmp_path):
+    temps = np.arange(-40.0, 126.0, 5.0)
+    write_table(tmp_path / "noise_transfer.dat", {"temp-sweep": temps, "v(vout)": 3.0e-3 * (temps + measure.KELVIN)})
+    (tmp_path / "noise_totals.txt").write_text((ROOT / "tests/cases/noise_totals_devices.txt").read_text())
+    code, figures, error = run_post("noise_post.py", tmp_path)
+    assert code == 0, error
+    assert figures["noise_uv"] == pytest.approx(100.0)
+    assert figures["noise_rms"] == pytest.approx(100e-6 / 3.0e-3)
+    assert not any(name.startswith("noise_share") for name in figures)
+
+
+def test_noise_post_fails_without_total(tmp_path):
+    temps = np.arange(-40.0, 126.0, 5.0)
+    write_table(tmp_path / "noise_transfer.dat", {"temp-sweep": temps, "v(vout)": 3.0e-3 * (temps + measure.KELVIN)})
+    (tmp_path / "noise_totals.txt").write_text("inoise_total = 3.3e-02\n")
+    code, figures, _ = run_post("noise_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def write_headroom(path, points, dip="pair_b"):
+    # every device 0.2 V clear except one, which dips to 0.05 V at one point
+    columns = {"vg": np.linspace(0.95, 1.25, points)}
+    for device in ["tail", "pair_a", "pair_b", "load_a", "load_b", "drive", "source", "mp3"]:
+        columns[f"vds_{device}"] = np.full(points, -0.5)
+        columns[f"vdsat_{device}"] = np.full(points, -0.3)
+    columns[f"vds_{dip}"][points // 2] = -0.35
+    write_table(path, columns)
+
+
+DEVICE_SHARES = {"mp1": 1.0, "mp2": 4.0, "mp3": 2.25, "pair": 25.0, "load": 5.0, "pnp": 29.0,
+                 "r1": 5.0, "rout": 2.69, "degeneration": 2.0, "rz": 0.25, "resistors": 10.94}
+
+
+def test_devices_post_prints_margins_and_shares(tmp_path):
+    write_headroom(tmp_path / "headroom.dat", 34)
+    (tmp_path / "noise_devices.txt").write_text((ROOT / "tests/cases/noise_totals_devices.txt").read_text())
+    code, figures, error = run_post("devices_post.py", tmp_path)
+    assert code == 0, error
+    assert figures["margin_pair"] == pytest.approx(0.05)
+    assert figures["margin_tail"] == pytest.approx(0.2)
+    assert figures["margin_mp3"] == pytest.approx(0.2)
+    assert figures["vg_min"] == pytest.approx(0.95)
+    assert figures["vg_max"] == pytest.approx(1.25)
+    for name, share in DEVICE_SHARES.items():
+        assert figures[f"noise_share_{name}"] == pytest.approx(share, rel=1e-6), name
+
+
+@pytest.mark.parametrize("dip, group", [("pair_a", "pair"), ("load_a", "load"), ("load_b", "load"), ("tail", "tail"),
+                                        ("drive", "second_stage_n"), ("source", "second_stage_p"), ("mp3", "mp3")])
+def test_devices_post_finds_each_dip(tmp_path, dip, group):
+    write_headroom(tmp_path / "headroom.dat", 34, dip=dip)
+    (tmp_path / "noise_devices.txt").write_text((ROOT / "tests/cases/noise_totals_devices.txt").read_text())
+    code, figures, error = run_post("devices_post.py", tmp_path)
+    assert code == 0, error
+    margins = {name: value for name, value in figures.items() if name.startswith("margin_")}
+    assert len(margins) == 6
+    for name, value in margins.items():
+        assert value == pytest.approx(0.05 if name == f"margin_{group}" else 0.2), name
+
+
+def test_devices_post_fails_without_rz(tmp_path):
+    write_headroom(tmp_path / "headroom.dat", 34)
+    lines = (ROOT / "tests/cases/noise_totals_devices.txt").read_text().splitlines()
+    (tmp_path / "noise_devices.txt").write_text("\n".join(line for line in lines if "xrnull" not in line) + "\n")
+    code, figures, error = run_post("devices_post.py", tmp_path)
+    assert code != 0 and not figures
+    assert "rz" in error
+
+
+def test_devices_post_fails_without_headroom(tmp_path):
+    (tmp_path / "noise_devices.txt").write_text((ROOT / "tests/cases/noise_totals_devices.txt").read_text())
+    code, figures, _ = run_post("devices_post.py", tmp_path)
     assert code != 0 and not figures
 
 
