@@ -20,12 +20,17 @@ class MeasureError(Exception):
     """A measurement that cannot be made from its input."""
 
 
-def _read_rows(path):
-    # header names and a float array, one row a line, every row as wide as the header
+def _text_lines(path):
+    # the lines of a file that must exist, numbered from 1
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    return list(enumerate(path.read_text().splitlines(), start=1))
+
+
+def _read_rows(path):
+    # header names and a float array, one row a line, every row as wide as the header
+    lines = [line for _, line in _text_lines(path) if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
     header = lines[0].split()
@@ -89,11 +94,8 @@ def report(bench, main):
 
 def read_figures(path):
     """Figures printed by a post script as 'name = number', one a line. Any other line fails."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
     figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in _text_lines(path):
         if not line.strip():
             continue
         name, separator, value = line.partition(" = ")
@@ -348,11 +350,8 @@ _DEVICE_PREFIX = re.compile(r"^onoise_total[._](?:([a-z])\.)?")
 
 def _noise_values(path):
     # every onoise_total line of a noise2 'print', by name
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
     values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in _text_lines(path):
         if not line.startswith("onoise_total"):
             continue
         name, separator, value = line.partition("=")
