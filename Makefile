@@ -76,7 +76,7 @@ crossings: build/requirements.stamp layout
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "crossings: $$bench at $$corner"; \
 	    log=build/crossings/$$corner/$$bench.log; \
-	    signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
+	    signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \
 	      --out build/crossings/$$corner/$$bench > $$log 2>&1; status=$$?; \
 	    if grep -q "^row .*missed" $$log; then \
 	      grep "^row .*missed" $$log | sed "s/^/$$corner $$bench: /" >> build/crossings/missed; \

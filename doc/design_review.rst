@@ -2,7 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
-worst corner. A second reading of the plan added four cases (R1 to R4). Each line gives the failing
+worst corner. A second reading of the plan added four cases (R1 to R4). A review of the revised
+plan, which added the layout and new error targets, found cases 11 to 14, and a review of the
+first cut found R5 to R8. The change of the mirrors and the input pair (mirror L 4.5, pair 1536/4
+with its wells on VDD, Rz 145 kOhm) was reviewed once more by working it through the sign-off corners and every crossing on the
+schematic, and through seven of them with the amplifier extracted; that review found R9 to R14. Each line gives the failing
 case, its severity, what was done about it and the bench or run that covers it. Figures from runs
 are in ``doc/design_notes.md``, which names each run.
 
@@ -94,3 +98,104 @@ are in ``doc/design_notes.md``, which names each run.
      - A project row holds step_overshoot to 16 %, the overshoot that 55 degrees gives in this
        loop at tt, 27 C (found by stepping Rz). With Rz shorted it reads 19 %.
      - ``startup`` (step_overshoot) at every corner and temperature; the shorted-Rz fault.
+   * - 11
+     - The first error targets (offset sigma 0.2 mV, hot mean +0.2 K) give 2.98 K at 125 C on the
+       30 sign-off samples, 0.02 K inside the limit, because those samples draw more offset and
+       pnp spread than the population.
+     - serious
+     - Targets set on the 300-sample population: hot mean within +-0.1 K with no mismatch, and
+       mean + 3 sigma at most 2.5 K at both ends.
+     - ``make mismatch`` (300 samples, recorded in the design notes); rows ``error_cold`` and
+       ``error_hot`` in every CI run.
+   * - 12
+     - Reaching 0.2 mV of offset by pair area alone (2.7 times) would push the ss, -40 C start-up
+       to 42 to 45 us and bring the VB pole toward crossover.
+     - serious
+     - The spread was decomposed by mismatch group first. The mean was the cheapest lever (mirror L
+       6 to 4.5); the pair grew only 1.6 times, with its start-up cost measured at ss.
+     - ``startup`` and ``loop`` at every corner and temperature; the decomposition table in the
+       design notes.
+   * - 13
+     - With the drawn blocks simulated from their extraction, benches that probe devices fail,
+       because the extraction renumbers devices.
+     - serious
+     - Benches behind locked rows read node voltages only. Device figures (saturation margins,
+       noise shares) come from the ``devices`` bench, which runs only on the schematic.
+     - ``signoff/gotempsense.toml`` (extracted) and ``signoff/gotempsense_schematic.toml`` in CI.
+   * - 14
+     - A fault that patches only a drawn block's schematic is hidden by the extraction of the clean
+       layout, and a patch to a layout script does nothing without a rebuild.
+     - serious
+     - The shorted-Rz fault patches the schematic and the layout script together and rebuilds the
+       layout; the layout fault patches the core script and rebuilds.
+     - ``faults`` check of ``signoff/ptat_amp.toml`` and ``signoff/ptat_core.toml``.
+   * - R5
+     - The first cut's error at 125 C after correction is out of budget: mean +0.55 K and sigma
+       0.83 K over 300 samples (3.05 K), 3.86 K on the sign-off samples.
+     - serious
+     - Mirror L 6 to 4.5 tilts the corrected error to zero at 125 C; the input pair grew from 640/6
+       to 1536/4, with its wells on VDD, for 0.21 mV of offset sigma.
+     - Rows ``error_cold`` and ``error_hot``; ``make mismatch``.
+   * - R6
+     - The skewed processes sf and fs were never run, at either supply end.
+     - moderate
+     - ``make crossings`` runs sf and fs at 1.62 V and 1.98 V with the passives high and low.
+     - ``make crossings``, recorded in the design notes.
+   * - R7
+     - No figure shows the resistors' share of the output noise, or that the kit's poly resistors
+       make noise at all.
+     - moderate
+     - The ``devices`` bench prints the shares of R1, R_out, the degeneration units and Rz.
+     - ``devices`` in ``signoff/gotempsense_schematic.toml``.
+   * - R8
+     - The supply sensitivity of VOUT is not measured anywhere.
+     - moderate
+     - ``transfer`` repeats its sweep at 1.62 V and 1.98 V and prints the sensitivity at -40, 27
+       and 125 C.
+     - ``transfer`` at every corner; figures in the README.
+   * - R9
+     - At tt and 1.62 V the mean corrected error at 125 C is -0.69 K (it was -0.01 K with L 6).
+       Over 300 samples its mean - 3 sigma is -3.15 K, and the sign-off's 30 samples read -3.56 K.
+       MP3 has the least headroom there and loses current near the edge of saturation; the
+       shorter mirror makes that worse.
+     - serious if the error row applies at 1.62 V, moderate as the locked rows stand (tt at 1.8 V)
+     - Not fixed in this release. Fewer degeneration units give MP3 headroom (four units with L 6.5
+       bring the hot mean to -0.24, +0.06 and +0.13 K at 1.62, 1.8 and 1.98 V), but cut the
+       phase margin to 46 degrees at ff and push the step overshoot past 16 %, which needs a new
+       compensation. The supply dependence is given in the README.
+     - Scratch ``transfer`` runs at tt, 1.62 V (300 and 30 samples) and at each supply end; the
+       supply sensitivity printed by ``transfer`` at every corner.
+   * - R10
+     - The schematic configuration's 30 samples read 3.00 K at 125 C against 3.0 K. The plan
+       asked for 0.3 K of margin on the sign-off samples.
+     - moderate
+     - No fix. The population is 2.38 K (schematic) and 2.48 K (extracted, ``make mismatch``);
+       these 30 samples draw 0.29 mV of offset sigma against 0.215 mV for the 300. The extracted
+       configuration's 30 samples read 2.12 K.
+     - Rows ``error_hot`` in both configurations; ``make mismatch``.
+   * - R11
+     - The same supply effect at the other low-supply corners, with no mismatch: -0.82 K at ss,
+       about -0.85 K at sf and fs at 1.62 V, -0.55 K at ff at 1.62 V (125 C).
+     - minor
+     - As R9; no row applies there.
+     - ``make crossings`` (supply_error).
+   * - R12
+     - The stability margins shrank: at ss, 1.62 V with the passives low (-40 C) the extracted
+       amplifier has 60.3 degrees and a step overshoot of 15.5 % against the project's 16 %, and
+       the VB pole fell to 4.6 to 6.8 times crossover.
+     - minor
+     - Every row passes; the crossings record keeps the figures.
+     - ``make crossings``; ``loop`` and ``startup`` at every corner and temperature.
+   * - R13
+     - Size comments left behind: the start-up replica still quoted the 430/6 mirror and a trip
+       point of 0.11 to 0.32 of the running current (0.18 to 0.36 measured); R5 above named the
+       768/8 pair.
+     - minor
+     - Comments corrected.
+     - Reading ``ip/ptat_startup.spice`` and this table.
+   * - R14
+     - The current with EN low rose from 2.2 to 4.6 nA at tt and from 0.77 to 1.08 uA at ff,
+       125 C, because the pair's wells now sit on VDD.
+     - minor
+     - Within the project's 100 nA row at tt; the ff figure is in the README.
+     - ``supply`` (disabled_current) at tt.

@@ -59,9 +59,9 @@ XRTAIL TAILSOURCE VDD VSS sky130_fd_pr__res_high_po w=0.69 l=6.5
 
 * input pair, wells on VDD
 * Wells on VDD, not TAIL: a well on TAIL put the pair's whole gate-to-well capacitance on
-* the tail, which took 15 us to charge at ss, -40 C. The body effect raises VSG by about
-* 40 mV, which the wide pair takes back at the cold end and keeps at the hot end, where a
-* pair with its well on TAIL fell to 0.08 V of VSD - VDSAT (fs, 1.98 V, 125 C).
+* the tail, which took 15 us to charge at ss, -40 C. The body effect raises VSG; at W/L 384
+* the rise is 30 mV at -40 C, where the tail has the least headroom, and 130 mV at 125 C,
+* where a pair with its well on TAIL fell to 0.08 V of VSD - VDSAT (fs, 1.98 V).
 * gm/ID 21 at L 4, tt: 0.0008 uA/um; 6144 um2 each, 0.20 mV offset sigma by estimate
 * 64 fingers of 24 each, two-finger units ABBA, sources shared on TAIL
 XINA DIODE VA TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1536 l=4 nf=64 ad=222.72 as=229.68 pd=1554.56 ps=1603.14

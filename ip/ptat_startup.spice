@@ -3,8 +3,8 @@
 .subckt ptat_startup VDD VSS EN VG
 
 * replica of the mirrors
-* Sized against MP1 (430/6 on 28.7 kOhm): SENSE rises once the core carries 0.11
-* to 0.32 of its running current over corners. Resize it with the mirrors.
+* Sized against MP1 (430/4.5 on 28.7 kOhm): SENSE rises once the core carries 0.18
+* to 0.36 of its running current over corners. Resize it with the mirrors.
 * gm/ID 16 at L 1, tt 27 C: 0.064 uA/um at the 255 nA trip current
 XMSENSE SENSE VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,6 +1,6 @@
 # gotempsense
 
-gotempsense is a PTAT temperature-sensing front end for a SKY130 power-management chip. It is analog hard IP that gives the chip's housekeeping ADC a voltage of 3.00 mV/K times the absolute temperature, 0.70 V at -40 C, 0.90 V at 27 C and 1.19 V at 125 C, from a 1.62 to 1.98 V supply. A ΔVBE core makes a PTAT current, a two-stage error amplifier with Miller compensation and a nulling resistor closes its loop, a start-up leg leaves the zero-current state, and a PMOS output mirror copies the current into a 180 kOhm res_high_po resistor.
+gotempsense is a PTAT temperature-sensing front end for a SKY130 power-management chip. It is analog hard IP that gives the chip's housekeeping ADC a voltage of 3.00 mV/K times the absolute temperature, 0.70 V at -40 C, 0.90 V at 27 C and 1.19 V at 125 C, from a 1.62 to 1.98 V supply. A ΔVBE core makes a PTAT current, a two-stage error amplifier with Miller compensation and a nulling resistor closes its loop, a start-up leg leaves the zero-current state, and a PMOS output mirror copies the current into a 180 kOhm res_high_po resistor. The core and the amplifier are drawn and extracted; the start-up leg and the output stage are schematics.
 
 ```
                  VDD (1.62 to 1.98 V)
@@ -9,34 +9,56 @@ gotempsense is a PTAT temperature-sensing front end for a SKY130 power-managemen
  EN --->|      ptat_startup   ptat_amp          ptat_core          ptat_output
         |      pulls VG low   VA,VB in          MP1 MP2 (gate VG)   MP3 (gate VG)
         |      until the      VG out            Q1 x1 at VA         R_out to VSS
-        |      core runs      Cc + Rz Miller    R1 + Q2 x8 at VB    
-        |           |             |                 |                  |
+        |      core runs      Cc + Rz Miller    R1 + Q2 x8 at VB
+        |           |         (drawn)           (drawn)            |
         +-----------+---- VG -----+-----------------+                  +---> VOUT (ADC input, 5 pF)
                                    VA, VB from core to amplifier inputs
 ```
 
 ## Results
 
-This is the first cut: every block is transistors with estimated wire loads, and nothing is drawn yet. Every figure below is from the schematic, from `signoff run signoff/gotempsense.toml` as `make test` runs it (its `spec/table.md`), at the corners tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and capacitance) and ff (1.98 V, 125 C, low resistance and capacitance), with the temperature swept from -40 to 125 C in each.
+The figures below come from `signoff run signoff/gotempsense.toml`, as `make test` runs it, with ptat_core and ptat_amp simulated from their extracted layouts (capacitance only) and the other two blocks as schematics. Its corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistance and capacitance high) and ff (1.98 V, 125 C, low), and the transfer sweeps -40 to 125 C at each. The schematic column is from `signoff run signoff/gotempsense_schematic.toml`, the same rows with all four blocks as schematics. The mismatch rows take samples 1 to 30 at tt, which are other draws on the extraction than on the schematic.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Extracted, worst | Schematic, worst | Where | Status |
+|---|---|---|---|---|---|
+| VOUT against 3.00 mV/K x T, typical | at most 3 % | 0.636 % | 0.636 % | tt | met |
+| VOUT against 3.00 mV/K x T, every corner | at most 3 % | 0.652 % | 0.677 % | ss, ff | met |
+| Slope, -40 to 125 C, untrimmed | 2.91 to 3.09 mV/K | 2.9844 mV/K | 2.9843 mV/K | ss | met |
+| Deviation from the best-fit line | at most 0.5 K | 0.329 K | 0.327 K | ff | met |
+| Error at -40 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | 1.77 K | 2.37 K | tt, 30 samples | met |
+| Error at 125 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | 2.12 K | 3.00 K | tt, 30 samples | met |
+| Output noise, 10 Hz to 10 kHz | at most 0.08 K rms | 0.0506 K | 0.0506 K | tt | met |
+| Loop phase margin | at least 55 deg | 62.8 deg | 64.1 deg | ff, -40 C | met |
+| Start-up settle time | at most 40 us | 23.6 us | 23.3 us | ss, 27 C | met |
+| Supply current, enabled | at most 60 uA | 25.5 uA | 25.5 uA | tt | met |
+| Python model against the transistors | at most 0.2 K | not built | not built | | pending |
+| Amplifier input offset, sigma (project row) | at most 0.5 mV | 0.207 mV | 0.289 mV | tt, 30 samples | met |
+| VG overshoot after a 50 nA step into VB (project row) | at most 16 % | 13.2 % | 12.4 % | ff, -40 C | met |
+| Supply current with EN low (project row) | at most 100 nA | 5.7 nA | 4.6 nA | tt | met |
+| Tail, pair and MP3 VSD - VDSAT (project rows, schematic only) | at least 0.07 V | | 0.149, 0.349, 0.154 V | ss, ff, ss | met |
+
+Over 300 samples at tt the error after correction has mean + 3 sigma of 2.00 K at -40 C and 2.48 K at 125 C (`make mismatch`, extracted core and amplifier). The 30 schematic samples that the sign-off takes draw more offset than the population and read 3.00 K at 125 C, at the limit; `doc/design_notes.md` gives the spread by source and the attempts that led here. The stretch rows are printed and gate nothing: noise 0.051 K against 0.04 K, and the corrected error against 2.0 K. Both are out of reach with the kit's models by analysis (the pnp XTI mismatch alone is 1.95 K at 3 sigma hot, and the pnp flicker noise alone 0.039 K). What is still open is listed in `signoff/pending`.
+
+The drawn blocks pass DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`, which also hold the slope (core extracted) and the phase margin (amplifier extracted) at every corner.
+
+| Block | Area | Worst figure of its own configuration |
+|---|---|---|
+| ptat_core | 9,132 um2 (budget 20,000) | slope 2.9844 mV/K at ss |
+| ptat_amp | 42,702 um2 (budget 50,000) | phase margin 63.1 deg at ff, -40 C |
+
+Plots of the layouts come with the datasheet.
+
+### Supply sensitivity
+
+VOUT changes with the supply mostly at the hot end, where MP3 has the least headroom. From the transfer bench in `signoff run signoff/gotempsense.toml` (extracted), over 1.62 to 1.98 V:
+
+| Corner | -40 C | 27 C | 125 C | Largest change over the range |
 |---|---|---|---|---|
-| VOUT against 3.00 mV/K x T, typical | at most 3 % | 0.218 % | tt | met |
-| VOUT against 3.00 mV/K x T, every corner | at most 3 % | 0.322 % | ss | met |
-| Slope, -40 to 125 C, untrimmed | 2.91 to 3.09 mV/K | 2.986 mV/K | ss | met |
-| Deviation from the best-fit line | at most 0.5 K | 0.349 K | ff | met |
-| Error at -40 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | -1.68 to +2.25 K | tt, 30 samples | met |
-| Error at 125 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | -2.64 to +3.86 K | tt, 30 samples | missed, pending |
-| Output noise, 10 Hz to 10 kHz | at most 0.08 K rms | 0.053 K | tt | met |
-| Loop phase margin | at least 55 deg | 65.7 deg | ff, 125 C | met |
-| Start-up settle time | at most 40 us | 32.8 us | ss, -40 C | met |
-| Supply current, enabled | at most 60 uA | 25.5 uA | tt | met |
-| Python model against the transistors | at most 0.2 K | not built | | pending |
-| Amplifier input offset, sigma (project row) | at most 0.5 mV | 0.357 mV | tt, 30 samples | met |
-| VG overshoot after a 50 nA step into VB (project row) | at most 16 % | 12.1 % | ff, -40 C | met |
-| Supply current with EN low (project row) | at most 100 nA | 2.2 nA | tt | met |
+| tt | 0.15 %/V | 0.16 %/V | 0.76 %/V | 1.09 K |
+| ss | 0.16 %/V | 0.16 %/V | 0.71 %/V | 1.01 K |
+| ff | 0.14 %/V | 0.15 %/V | 0.84 %/V | 1.21 K |
 
-The stretch rows are printed and gate nothing: noise 0.053 K against 0.04 K, and the corrected error reaching 2.25 K cold and 3.86 K hot against 2.0 K. Both stretch rows are out of reach with the kit's models by analysis (pnp flicker noise alone is 0.036 K, and the pnp XTI mismatch alone is 1.86 K at 3 sigma). What is still open is listed in `signoff/pending`, and `doc/design_notes.md` says why.
+At 125 C most of the change lies between 1.62 V and 1.8 V (2.6 mV of the 3.3 mV at tt). It also moves the error after the 27 C correction when the correction is made at the supply in use: at tt with no mismatch the error at 125 C is -0.69 K at 1.62 V, +0.05 K at 1.8 V and +0.17 K at 1.98 V (scratch transfer runs on the schematic), and at 1.62 V the mean - 3 sigma over 300 samples reaches -3.15 K. The specification's error rows are judged at tt and 1.8 V; `doc/design_review.rst` (R9) gives what a fix would cost.
 
 ## Pins
 
@@ -44,35 +66,43 @@ The stretch rows are printed and gate nothing: noise 0.053 K against 0.04 K, and
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground, also the pnp collectors (substrate) |
-| EN | input | 1.8 V logic. High runs the sensor; low pulls VG to VDD and leaves only leakage (2.2 nA at tt, 27 C, and 0.77 uA at ff, 125 C) |
+| EN | input | 1.8 V logic. High runs the sensor; low pulls VG to VDD and leaves only leakage (5.7 nA at tt, 27 C, and about 1 uA at ff, 125 C) |
 | VOUT | output | 3.00 mV/K x T through the 180 kOhm output resistor. Load it with the ADC input only (5 pF), since any DC load changes the gain |
 
 ## Use
 
-The project needs a machine with ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification at every corner and ends with one line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs a machine with ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command, which this project needs and does not ship. `signoff run` judges every row of the specification at every corner and ends with one line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-Both commands below install the Python packages that they need (numpy, pytest) on their first run. Simulate the IP at the typical corner and print VOUT against temperature:
+Both commands below install the Python packages that they need (numpy, pytest, gdstk) on their first run and build the layouts. Simulate the IP at the typical corner and print VOUT against temperature:
 
 ```
 make sim
 ```
 
-Run the tests and the whole sign-off, as CI does:
+Run the tests and the whole sign-off of every configuration, as CI does:
 
 ```
 make test
 ```
 
-`make gmid` writes the gm/ID tables that the blocks were sized from (under `build/gmid/`), and `make crossings` runs the transfer, loop and start-up benches at the crossings of the supply, process and passive ranges.
+Other targets, which CI does not run:
+
+| Target | Does |
+|---|---|
+| `make layout` | writes `build/gds/ptat_core.gds` and `build/gds/ptat_amp.gds` from their scripts |
+| `make mismatch` | the transfer bench over 300 samples at tt, with the statistics of samples 1 to 30 and 1 to 300 |
+| `make crossings` | the transfer, loop and start-up benches at the crossings of process, supply and passives, into `build/crossings.txt` |
+| `make gmid` | the gm/ID tables that the blocks were sized from, under `build/gmid/` |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `ip/` | the four blocks and the top cell `gotempsense`, as SPICE subcircuits |
-| `benches/` | the ngspice testbenches (transfer, noise, loop, startup, supply) and their post-processing |
-| `gotempsense/measure.py` | the measurements that the benches and the tests share |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurements, the offset read-back on the transistors, and the planted fault |
-| `tools/` | gm/ID sweep, the core and output netlist writer, and the crossings configuration |
+| `layout/` | the gdstk scripts of ptat_core and ptat_amp and their shared primitives |
+| `benches/` | the ngspice testbenches (transfer, noise, loop, startup, supply, devices) and their post-processing |
+| `gotempsense/measure.py` | the measurements that the benches, the tools and the tests share |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | unit tests of the measurements, the offset read-back on the transistors, and the planted faults |
+| `tools/` | the gm/ID sweep, the core and output netlist writer, the crossings corners and the mismatch summary |
 | `doc/` | design notes and the design review |
