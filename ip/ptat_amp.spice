@@ -32,7 +32,7 @@ XVBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58
 * bias filter
 * The bias leg follows VG, so an unfiltered VBP makes the second-stage load follow VG
 * as well, a diode-like load that leaves the second stage little gain at crossover
-* (46 degrees at ff, 125 C without the filter). A slower filter gains a few degrees
+* (40 degrees at ff, 125 C without the filter). A slower filter gains a few degrees
 * but stretches start-up and the slow tail of the step response.
 * 1 MOhm with 0.8 pF here and the gates it drives: corner near 60 kHz
 XRFILTER1 VBP FILTERTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -92,8 +92,8 @@ XMILLER MILLER VG sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5
 
 * power-down
 * XPRESET holds MILLER at VDD while EN is low, so Cc rests near the charge it carries
-* when running. Without it Cc rests at the full supply and the first stage needs
-* 50 us at ss to recharge it after EN rises.
+* when running. Without it Cc rests at the full supply, and the first cut's amplifier
+* needed 50 us at ss to recharge it after EN rose.
 XENABLEP VG EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
 XPRESET MILLER EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
 * XNULLSWITCH opens the preset's path into STAGE1 while EN is low. Without it 5 uA flows
