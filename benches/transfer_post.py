@@ -16,12 +16,8 @@ def figures(run):
     result["vg_max"] = float(table["vg"].max())
 
     # supply sensitivity from the sweeps at both ends of the range
-    low = measure.read_table(run / "supply_low.dat", ["temp-sweep", "v(vout)"])
-    high = measure.read_table(run / "supply_high.dat", ["temp-sweep", "v(vout)"])
-    for sweep in (low, high):
-        if sweep["temp-sweep"].size != temp_c.size or (sweep["temp-sweep"] != temp_c).any():
-            raise measure.MeasureError("transfer: supply sweeps do not share the main sweep's temperatures")
-    result.update(measure.supply_figures(temp_c, table["v(vout)"], low["v(vout)"], high["v(vout)"]))
+    low, high = measure.read_supply_sweeps(run, temp_c)
+    result.update(measure.supply_figures(temp_c, table["v(vout)"], low, high))
     return result
 
 

@@ -204,6 +204,18 @@ def supply_figures(temp_c, vout, vout_low, vout_high, span=SUPPLY_HIGH - SUPPLY_
     return result
 
 
+def read_supply_sweeps(folder, temp_c):
+    """VOUT of the sweeps at the low and the high supply, which must share the main sweep's temperatures."""
+    folder = pathlib.Path(folder)
+    sweeps = []
+    for name in ("supply_low.dat", "supply_high.dat"):
+        sweep = read_table(folder / name, ["temp-sweep", "v(vout)"])
+        if sweep["temp-sweep"].size != np.size(temp_c) or (sweep["temp-sweep"] != temp_c).any():
+            raise MeasureError(f"{folder / name}: temperatures differ from the main sweep's")
+        sweeps.append(sweep["v(vout)"])
+    return tuple(sweeps)
+
+
 def least_margin(vds, vdsat):
     """Least VDS - VDSAT over a sweep, from magnitudes so either polarity reads the same."""
     return float(np.min(np.abs(vds) - np.abs(vdsat)))
@@ -499,7 +511,7 @@ def crossing_line(folder, crossing, bench, names=None):
     return f"{crossing:<32} {bench:<9} " + " | ".join(parts)
 
 
-def crossings_table(root, crossings, benches=("transfer", "loop", "startup")):
+def crossings_table(root, crossings, benches=tuple(MAIN_FIGURES)):
     """Print a line per crossing and bench from root/CROSSING/BENCH, and return 1 if any failed."""
     failed = 0
     for crossing in crossings:

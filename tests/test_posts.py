@@ -240,3 +240,12 @@ def test_loop_post_reads_known_margin(tmp_path):
     assert figures["phase_margin"] == pytest.approx(margin, abs=0.2)
     assert figures["crossover"] == pytest.approx(crossover, rel=0.01)
     assert figures["vb_pole"] == pytest.approx(2e6, rel=0.01)
+
+
+def test_transfer_post_fails_on_shifted_supply_sweep(tmp_path):
+    write_transfer(tmp_path)
+    table = measure.read_table(tmp_path / "supply_low.dat", ["temp-sweep", "v(vout)"])
+    write_table(tmp_path / "supply_low.dat", {"temp-sweep": table["temp-sweep"] + 1.0, "v(vout)": table["v(vout)"]})
+    code, figures, error = run_post("transfer_post.py", tmp_path)
+    assert code != 0 and not figures
+    assert "temperatures differ" in error
