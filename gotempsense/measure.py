@@ -168,6 +168,16 @@ def corrected_reading(temp_c, vout):
     return np.asarray(vout) * CORRECTION_KELVIN / vout_27
 
 
+def corrected_error(temp_c, vout):
+    """Reading after the 27 C gain correction less the temperature, in K."""
+    return corrected_reading(temp_c, vout) - (np.asarray(temp_c, dtype=float) + KELVIN)
+
+
+def untrimmed_error(temp_c, vout):
+    """VOUT read at 3.00 mV/K with no correction, less the temperature, in K."""
+    return np.asarray(vout, dtype=float) / SLOPE_TARGET - (np.asarray(temp_c, dtype=float) + KELVIN)
+
+
 def value_at(temp_c, values, temp):
     temp_c = np.asarray(temp_c, dtype=float)
     values = np.asarray(values, dtype=float)

@@ -461,3 +461,12 @@ def test_noise_in_kelvin():
     assert measure.noise_kelvin(240e-6, 6.0) == pytest.approx(0.04)
     with pytest.raises(measure.MeasureError):
         measure.noise_kelvin(240e-6, -3.0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: settle_time takes a slow drift that stays within tolerance "
+                                       "of the last 2 us as settled (found by the interface characterisation)")
+def test_settle_time_rejects_a_record_still_drifting():
+    time = np.linspace(0.0, 100e-6, 1001)
+    value = 0.9 + 10.0 * time
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 0.0, 100e-6, 0.3e-3)
