@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: sim test layout gmid mismatch crossings clean
+.PHONY: sim test layout gmid mismatch crossings model-records datasheet clean
 
 # Python packages the benches and tests import
 build/requirements.stamp: requirements.txt
@@ -92,6 +92,24 @@ crossings: build/requirements.stamp layout
 	  echo; echo "benches failed"; cat build/crossings/failed; } > build/crossings.txt
 	@cat build/crossings.txt
 	@test ! -s build/crossings/failed
+
+# the model's long records: 300 mismatch samples of the blocks at tt, outside CI
+# The resolution table also reads the whole circuit's noise spectrum that make curves leaves.
+# signoff sim exits non-zero on a missed row too, so the records script, which fails on a missing
+# or short record, decides the target.
+model-records: build/requirements.stamp layout
+	@rm -rf build/datasheet/model
+	signoff sim tools/model_records.toml model_records --corner tt --samples 0 -j 1 --out build/datasheet/model \
+	  || echo "model-records: signoff sim exited non-zero, reading the record anyway"
+	$(PYTHON) tools/model_records.py build/datasheet/model/spec/model_records/tt/model.json --samples 300 \
+	  --spectrum build/datasheet/curves/noise_density_tt/spec/noise_density/tt/noise_density.dat
+
+# the datasheet's curves and figures from named runs
+include tools/curves.mk tools/interface.mk
+
+# the datasheet's characteristics table from the sign-off runs that make test leaves
+datasheet: build/requirements.stamp
+	$(PYTHON) tools/datasheet_table.py
 
 benches/gmid.sp: tools/gmid_deck.py
 	$(PYTHON) tools/gmid_deck.py
