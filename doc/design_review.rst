@@ -6,7 +6,11 @@ worst corner. A second reading of the plan added four cases (R1 to R4). A review
 plan, which added the layout and new error targets, found cases 11 to 14, and a review of the
 first cut found R5 to R8. The change of the mirrors and the input pair (mirror L 4.5, pair 1536/4
 with its wells on VDD, Rz 145 kOhm) was reviewed once more by working it through the sign-off corners and every crossing on the
-schematic, and through seven of them with the amplifier extracted; that review found R9 to R14. Each line gives the failing
+schematic, and through seven of them with the amplifier extracted; that review found R9 to R14.
+The Python model, its bench, the planted model fault and the draft datasheet were reviewed by
+reading them in full, rerunning their tests, checking sample figures against the run files and
+running the model bench once on a copy with the fault planted; that review found R15 to R33
+(R24, R29, R30, R31 and R33 are grouped below). Each line gives the failing
 case, its severity, what was done about it and the bench or run that covers it. Figures from runs
 are in ``doc/design_notes.md``, which names each run.
 
@@ -199,3 +203,73 @@ are in ``doc/design_notes.md``, which names each run.
      - minor
      - Within the project's 100 nA row at tt; the ff figure is in the README.
      - ``supply`` (disabled_current) at tt.
+   * - R15
+     - The draft datasheet said the error rows hold at the supply in use; they are judged at 1.8 V, and at 1.62 V mean - 3 sigma at 125 C reaches -3.15 K (R9).
+     - serious
+     - The datasheet says where the rows are judged and gives the 1.62 V figure and its cause under Accuracy and Not verified.
+     - Reading ``doc/datasheet.md``.
+   * - R16
+     - The planted slip was judged by the slope row alone, so the model bench never ran under it.
+     - moderate
+     - A project row ``model_slope`` on the model's slope and a second fault entry with the same patch that must fail it.
+     - ``faults`` (short_output_string_model).
+   * - R17
+     - The model's noise density runs high above the loop's crossover (x5 at 1 MHz), so its resolution at 1 us read 123 mK against 95 mK from the whole circuit's density; three phrases on the noise sources were wrong.
+     - moderate
+     - The records add the whole circuit's density for averaging times up to 1 ms; the datasheet quotes both and names the sources from the devices bench.
+     - ``make model-records``; ``tests/test_model_records.py``.
+   * - R18
+     - The two-sample test used white noise only, which a plain average also passes.
+     - minor
+     - A flicker case with the known floor of 2 ln2 A at two averaging times.
+     - ``tests/test_model.py``.
+   * - R19
+     - Every test case had I1 = I2, so a ratio applied to the wrong junction would pass.
+     - minor
+     - A case with I1 = 1.02 I2 (delta VBE = VT ln 8.16), and written supply currents of 2.02 I2.
+     - ``tests/test_model.py``.
+   * - R20
+     - The term-by-term spread and the seed ranges had no test.
+     - minor
+     - Tests of a known offset landing in the offset term alone, a drifting MP1 ratio in the mirrors term alone, and disjoint seed ranges.
+     - ``tests/test_model.py``.
+   * - R21
+     - The characteristics table skipped an empty value, and its tests fed both netlists the same run.
+     - minor
+     - An empty value fails; a test gives each netlist its own values.
+     - ``tests/test_datasheet_table.py``.
+   * - R22
+     - Three datasheet claims had no run behind them (a count of untrimmed samples beyond 3 %, the split of the untrimmed spread, the zero's half-plane).
+     - minor
+     - Reworded to what the runs show.
+     - Reading ``doc/datasheet.md``.
+   * - R23
+     - An integrator would miss: what is not drawn, unchecked antenna and density rules, VOUT with EN low, AC supply rejection, the EN load.
+     - minor
+     - Listed under Not verified.
+     - Reading ``doc/datasheet.md``.
+   * - R24, R29, R30, R31, R33
+     - The model repeated the gain correction of ``gotempsense/measure.py``; its offset check read as a servo check; the sweeps, the MP1 ratio iteration and a non-finite delta VBE were not checked; the term labels were loose; the records took their seeds from the code rather than the run.
+     - minor
+     - The model reads the correction from ``measure``; the offset has a 3 mV bound; the grids, the iteration's settling and finite residuals are checked; the records store and print their seeds and say what each term holds.
+     - ``tests/test_model.py``, ``tests/test_model_records.py``.
+   * - R25, R26
+     - Wording and rounding: runs not named, the R_out source, one current and one excursion rounded twice, the gain margin quoted at one temperature only, the excursion rows not said how they were picked.
+     - minor
+     - Corrected in the datasheet.
+     - Reading ``doc/datasheet.md`` against ``build/datasheet``.
+   * - R27
+     - The characteristics table needs both sign-off runs' values, which a partial run empties.
+     - minor
+     - ``make datasheet`` is run straight after full sign-off runs of both configurations.
+     - ``make datasheet``.
+   * - R28
+     - The amplifier's servo and noise decks lacked the tight tolerances of the other model decks.
+     - minor
+     - Added.
+     - ``model`` bench.
+   * - R32
+     - The model's agreement row (0.2 K) would let a model without the amplifier's offset through at ff (0.19 K); with the first seeds the model's core draws repeated the transistor run's (correlation 0.62 at 125 C).
+     - minor
+     - A project row ``model_agreement_margin`` holds 0.05 K; the seeds moved (correlation now 0.04, within its standard error).
+     - ``model`` bench; design notes, Model.

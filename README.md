@@ -17,6 +17,8 @@ gotempsense is a PTAT temperature-sensing front end for a SKY130 power-managemen
 
 ## Results
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives each row with its min, typ and max over the corners, the main curves, the ADC interface, the supply sensitivity and the resolution against averaging time, each with the run that made it.
+
 The figures below come from `signoff run signoff/gotempsense.toml`, as `make test` runs it, with ptat_core and ptat_amp simulated from their extracted layouts (capacitance only) and the other two blocks as schematics. Its corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistance and capacitance high) and ff (1.98 V, 125 C, low), and the transfer sweeps -40 to 125 C at each. The schematic column is from `signoff run signoff/gotempsense_schematic.toml`, the same rows with all four blocks as schematics. The mismatch rows take samples 1 to 30 at tt, which are other draws on the extraction than on the schematic.
 
 | Row | Limit | Extracted, worst | Schematic, worst | Where | Status |
@@ -31,13 +33,15 @@ The figures below come from `signoff run signoff/gotempsense.toml`, as `make tes
 | Loop phase margin | at least 55 deg | 62.8 deg | 64.1 deg | ff, -40 C | met |
 | Start-up settle time | at most 40 us | 23.6 us | 23.3 us | ss, 27 C | met |
 | Supply current, enabled | at most 60 uA | 25.5 uA | 25.5 uA | tt | met |
-| Python model against the transistors | at most 0.2 K | not built | not built | | pending |
+| Python model against the transistors | at most 0.2 K | 0.0056 K | 0.0056 K | ff | met |
 | Amplifier input offset, sigma (project row) | at most 0.5 mV | 0.207 mV | 0.289 mV | tt, 30 samples | met |
 | VG overshoot after a 50 nA step into VB (project row) | at most 16 % | 13.2 % | 12.4 % | ff, -40 C | met |
 | Supply current with EN low (project row) | at most 100 nA | 5.7 nA | 4.6 nA | tt | met |
+| Model's slope (project row) | 2.91 to 3.09 mV/K | 2.9844 mV/K | 2.9843 mV/K | ss | met |
+| Model against the transistors, the project's own bound | at most 0.05 K | 0.0056 K | 0.0056 K | ff | met |
 | Tail, pair and MP3 VSD - VDSAT (project rows, schematic only) | at least 0.07 V | | 0.149, 0.349, 0.154 V | ss, ff, ss | met |
 
-Over 300 samples at tt the error after correction has mean + 3 sigma of 2.00 K at -40 C and 2.48 K at 125 C (`make mismatch`, extracted core and amplifier). The 30 schematic samples that the sign-off takes draw more offset than the population and read 3.00 K at 125 C, at the limit; `doc/design_notes.md` gives the spread by source and the attempts that led here. The stretch rows are printed and gate nothing: noise 0.051 K against 0.04 K, and the corrected error against 2.0 K. Both are out of reach with the kit's models by analysis (the pnp XTI mismatch alone is 1.95 K at 3 sigma hot, and the pnp flicker noise alone 0.039 K). What is still open is listed in `signoff/pending`.
+Over 300 samples at tt the error after correction has mean + 3 sigma of 2.00 K at -40 C and 2.48 K at 125 C (`make mismatch`, extracted core and amplifier). The 30 schematic samples that the sign-off takes draw more offset than the population and read 3.00 K at 125 C, at the limit; `doc/design_notes.md` gives the spread by source and the attempts that led here. The stretch rows are printed and gate nothing: noise 0.051 K against 0.04 K, and the corrected error against 2.0 K. Both are out of reach with the kit's models by analysis (the pnp XTI mismatch alone is 1.95 K at 3 sigma hot, and the pnp flicker noise alone 0.039 K). `signoff/pending` is empty: both whole-circuit configurations and both drawn blocks read SIGNOFF PASS.
 
 The drawn blocks pass DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`, which also hold the slope (core extracted) and the phase margin (amplifier extracted) at every corner.
 
@@ -73,7 +77,7 @@ At 125 C most of the change lies between 1.62 V and 1.8 V (2.6 mV of the 3.3 mV 
 
 The project needs a machine with ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 and `signoff`, the project's sign-off command, which this project needs and does not ship. `signoff run` judges every row of the specification at every corner and ends with one line. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-Both commands below install the Python packages that they need (numpy, pytest, gdstk) on their first run and build the layouts. Simulate the IP at the typical corner and print VOUT against temperature:
+Both commands below install the Python packages that they need (numpy, pytest, gdstk, matplotlib) on their first run and build the layouts. Simulate the IP at the typical corner and print VOUT against temperature:
 
 ```
 make sim
@@ -93,6 +97,10 @@ Other targets, which CI does not run:
 | `make mismatch` | the transfer bench over 300 samples at tt, with the statistics of samples 1 to 30 and 1 to 300 |
 | `make crossings` | the transfer, loop and start-up benches at the crossings of process, supply and passives, into `build/crossings.txt` |
 | `make gmid` | the gm/ID tables that the blocks were sized from, under `build/gmid/` |
+| `make model-records` | the model bench with 300 mismatch samples of the blocks: the predicted spread against temperature and the resolution against averaging time, into `build/datasheet/model/records.md` and two plots in `doc/img/` |
+| `make curves` | the runs behind the datasheet's curves and the plots in `doc/img/` (reads the runs of `make mismatch`) |
+| `make datasheet` | writes the characteristics table of `doc/datasheet.md` from the sign-off runs that `make test` leaves |
+| `make interface` | the ADC interface, supply sensitivity and disabled current runs behind the datasheet, into `build/datasheet/interface/` (reads the runs of `make mismatch`) |
 
 ## Layout of the repository
 
@@ -102,7 +110,8 @@ Other targets, which CI does not run:
 | `layout/` | the gdstk scripts of ptat_core and ptat_amp and their shared primitives |
 | `benches/` | the ngspice testbenches (transfer, noise, loop, startup, supply, devices) and their post-processing |
 | `gotempsense/measure.py` | the measurements that the benches, the tools and the tests share |
+| `model/` | the Python model of error and noise (`equations.py`, `blocks.py`) and its sign-off bench (`bench.py`, decks in `benches/model/`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements, the offset read-back on the transistors, and the planted faults |
-| `tools/` | the gm/ID sweep, the core and output netlist writer, the crossings corners and the mismatch summary |
-| `doc/` | design notes and the design review |
+| `tools/` | the gm/ID sweep, the core and output netlist writer, the crossings corners, the mismatch summary, and the datasheet's plotters, collectors and table writer |
+| `doc/` | the datasheet, its plots (`doc/img/`), the design notes and the design review |

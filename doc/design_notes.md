@@ -145,6 +145,31 @@ From `signoff run signoff/gotempsense.toml` (extracted) the output noise at tt i
 
 The kit gives res_high_po thermal noise only. MP2's share is 2.2 times MP3's in power, 1.49 times in amplitude, as the design review expected.
 
+## Model
+
+`model/` holds the Python model of error and noise, and `model/bench.py` its sign-off bench (`model` in `signoff/include/benches.toml`). The bench simulates the blocks alone at the corner through the header and netlist that signoff hands it, and reads node voltages and supply currents only:
+
+- the core with its mirrors held off and equal test currents forced into VA and VB, which gives VBE of Q1 and of the eight Q2 units against current and R1 from the slope of VB - V(EMITTER2);
+- the core and the output mirror on one bench gate source swept at each temperature, which gives the currents of MP1, MP2 and MP3 against VG, and the output resistor from a test current into VOUT with MP3 off;
+- the amplifier in a unity-gain bench servo that holds its output at the running VG, which gives its input offset VA - VB against temperature;
+- the noise of the core (VA - VB, referred to VG), of the output block (own, and its gain from VG) and of the amplifier (input-referred), at the corner's temperature.
+
+The model then solves the loop at each temperature, I2 R1 = VBE1(a I2) - VBE8(I2) - Vos, and writes VOUT = m (R_out / R1) (delta VBE - Vos) with the mirror ratios a = I1/I2 and m = I3/I2 read at the gate voltage where MP2 carries I2. Its output noise density is the gate noise (the amplifier's input noise over the core's gain and the core's own noise referred to VG) through the output block's gain, plus the output block's own noise; it holds below the loop's crossover. The bench then runs the whole circuit's transfer and prints `agreement`, the largest difference of VOUT, read at 3.00 mV/K, from -40 to 125 C.
+
+At tt the bench also draws 30 mismatch samples of the blocks and predicts the spread of the corrected error, in all and term by term (offset, pnp, mirrors, resistors), by running the model on each sample. `make model-records` does the same with 300 samples for the records. The core and output deck takes seeds 200001 on and the amplifier's deck 100001 on. A first records run gave the core and output deck seeds 1 to 300, the seeds of the transfer bench's samples. That deck draws the core first, as the whole circuit does, so it repeated the transistor run's core draws: the review correlated model sample k with sign-off transfer sample k over samples 1 to 30 and found 0.62 at 125 C and 0.49 at -40 C. Its band, within 0.05 K of the transistors' at both ends, was no independent prediction. With the seeds moved, the same correlation against the 300 samples of `make mismatch` is 0.04 and 0.05, within its standard error of 0.06.
+
+Figures of the model bench in `signoff run signoff/gotempsense.toml` (block benches and whole circuit with the core and amplifier extracted) and `signoff run signoff/gotempsense_schematic.toml` (all schematic), no mismatch:
+
+| Corner | Agreement, extracted / schematic (K) | Model slope (mV/K) | Transistor slope (mV/K) | Model noise (K rms) |
+|---|---|---|---|---|
+| tt | 0.0005 / 0.0005 | 3.0003 | 3.0003 | 0.0506 |
+| ss | 0.0022 / 0.0022 | 2.9844 | 2.9844 | 0.0512 |
+| ff | 0.0056 / 0.0056 | 3.0120 | 3.0120 | 0.0502 |
+
+The noise bench of the same run gives 0.0506 K at tt. The agreement at tt was 0.003 K before the amplifier's servo deck got the tight tolerances of the others. With 300 block samples (`make model-records`) the model predicts sigma 0.48 K at -40 C and 0.82 K at 125 C, against 0.46 K and 0.79 K from the transistors' 300 samples of `make mismatch`.
+
+The locked row allows 0.2 K. A model that dropped the amplifier's offset would still read 0.19 K at ff (review runs: 0.32 K at tt, 0.47 K at ss), so the project holds its own row `model_agreement_margin` at 0.05 K. The planted slip `short_output_string` (the output string two units short) is caught twice: by the slope row on the transistors and by the project row `model_slope` on the model's slope, which the block benches move with it (2.87 mV/K at ss in a review run on a patched copy).
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -152,6 +177,8 @@ The kit gives res_high_po thermal noise only. MP2's share is 2.2 times MP3's in 
 | The draft start-up leg carried the second stage's current and held VG. | Its single long nfet sink took more than its replica delivered. | Replica and sink resized; later replaced (below). |
 | The loop bench read a negative loop gain below a few Hz for the draft amplifier, although the loop settled in a transient. | The bias leg hangs on VG, so the second-stage load and the tail follow VG, and the tail path gave the output a negative conductance. | One resistor unit under the tail makes the tail current grow slower than the load current, so the DC loop gain is positive at every corner. |
 | With a 10 Ohm supply the double injection read nonsense below about 100 Hz. | The bias leg's current flows through the supply impedance into the mirrors' sources, a second loop that does not pass the injection point. | The loop bench feeds the supply through 0.1 Ohm. The start-up and supply benches keep 10 Ohm. |
+| The model bench's first deck held the amplifier in its servo beside the core and output sweeps and ran for over ten minutes without finishing. | Every point of the 15,000-point gate sweep solved the amplifier and its servo again, each with gmin stepping. | The amplifier and its servo run in a deck of their own, 34 points against temperature. |
+| The model missed the transistors by 9.4 K at ss, 125 C. | R_out was fitted over test currents up to 10 uA, which lift VOUT above the 1.62 V supply, where MP3's drain junction conducts. | R_out is fitted only where VOUT stays 0.3 V below the supply; a test with a clamped VOUT holds it. |
 | The draft mirror unit (32/8 on 4 units) left saturation at 1.62 V and 125 C (ss linearity 1.44 K). | Too much VDSAT and drop for 0.43 V of headroom. | 430/6 in weak inversion on 8 units. |
 | Ten degeneration units gave 0.4 to 0.8 K of linearity at ss, 1.62 V. | MP3 out of headroom at 125 C. | Eight units. |
 | Error figures moved by up to 0.15 K between equivalent netlists. | ngspice's default reltol of 1e-3 on a quantity read to 0.01 %. | The transfer and noise benches set reltol 1e-6 and vntol 1e-9. |

@@ -1,0 +1,259 @@
+# gotempsense datasheet
+
+gotempsense is a PTAT temperature-sensing front end in SKY130, analog IP whose core and error amplifier are drawn; its start-up leg and output stage are schematics so far (see Not verified). It gives your ADC a voltage of 3.00 mV/K times the absolute temperature: 0.70 V at -40 C, 0.90 V at 27 C and 1.19 V at 125 C. It runs from one 1.62 to 1.98 V supply, draws about 25 uA, and needs no trim circuit. You correct its gain once, at 27 C, in your own logic or firmware.
+
+Every figure on this page names the run that made it and says what was simulated: **extracted** (ptat_core and ptat_amp from their drawn layouts, capacitance only, with ptat_startup and ptat_output as schematics), **schematic** (all four blocks as schematics) or **model** (the Python model in `model/`, which takes its parameters from block simulations at the same corner). Nothing here was measured on silicon.
+
+## Block diagram
+
+```
+                 VDD (1.62 to 1.98 V)
+        +-----------+-------------+-----------------+------------------+
+        |           |             |                 |                  |
+ EN --->|      ptat_startup   ptat_amp          ptat_core          ptat_output
+        |      pulls VG low   VA,VB in          MP1 MP2 (gate VG)   MP3 (gate VG)
+        |      until the      VG out            Q1 x1 at VA         R_out to VSS
+        |      core runs      Cc + Rz Miller    R1 + Q2 x8 at VB
+        |           |         (drawn)           (drawn)            |
+        +-----------+---- VG -----+-----------------+                  +---> VOUT (ADC input, 5 pF)
+                                   VA, VB from core to amplifier inputs
+```
+
+Two pnp_05v5 junctions at a 1:8 area ratio (a common-centroid 3 by 3 array) give a difference of VBE that is proportional to absolute temperature. A two-stage error amplifier holds VA (Q1's emitter) and VB (the top of R1 above the Q2 array) at the same voltage, so R1 (3 units of res_high_po, about 10.8 kOhm) carries a PTAT current of about 5 uA at 27 C. MP3 copies that current into R_out (49 5/6 units of the same resistor, about 180 kOhm), and the ratio of the two resistors sets the gain. The amplifier is compensated by a MIM capacitor in series with a res_high_po nulling resistor; with it the loop holds at least 62.8 degrees of phase margin at every corner (extracted, loop bench). A start-up leg pulls the mirror gates low after EN rises until the core carries current.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground; also the pnp collectors, which are the substrate |
+| EN | input | full-swing logic in the VDD domain. High runs the sensor. Low pulls VG to VDD and presets the Miller capacitor, and the IP draws leakage only |
+| VOUT | output | 3.00 mV/K x T through the 180 kOhm output resistor. Load it with the ADC's sampling input and its 5 pF only: any DC load on VOUT changes the gain |
+
+Each port of a drawn block is labelled on metal in the block's top cell.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | | 125 | C |
+| Load on VOUT: the ADC input, cap_mim_m3_1 | | 5 | | pF |
+| DC load on VOUT | | none | | |
+| EN high (logic in the VDD domain) | VDD | | | V |
+
+The ADC's input capacitance belongs to the IP's output pole (180 kOhm with 5 pF, about 177 kHz). The figures below all include the 5 pF.
+
+## Electrical characteristics
+
+Each row of the specification and of the project's own rows, from the sign-off runs `signoff run signoff/gotempsense.toml` (extracted) and `signoff run signoff/gotempsense_schematic.toml` (schematic). Their corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistance and capacitance high) and ff (1.98 V, 125 C, low). The transfer rows sweep -40 to 125 C at each corner, the loop and start-up rows run at -40, 27 and 125 C at each corner, and the mismatch rows take samples 1 to 30 at tt (min and max are mean - 3 sigma and mean + 3 sigma). Min and max are over the corners and temperatures that the row runs at; Typ is tt where the row has a single tt value. The model's agreement row compares the model with the transistors of the same run, so its netlist is that of the run. The table is written by `tools/datasheet_table.py` from those two runs' `values.csv`; do not edit it by hand.
+
+<!-- characteristics: written by tools/datasheet_table.py, begin -->
+| Row | Limit | Unit | Netlist | Min | Typ (tt) | Max | Where the worst is | Status |
+|---|---|---|---|---|---|---|---|---|
+| PTAT output against 3.00 mV/K x T, -40 to 125 C, typical corner (function_typical) | <= 3 | % | core and amplifier extracted | 0.6361 | 0.6361 | 0.6361 | tt | met |
+| PTAT output against 3.00 mV/K x T, -40 to 125 C, typical corner (function_typical) | <= 3 | % | all four blocks schematic | 0.6362 | 0.6362 | 0.6362 | tt | met |
+| PTAT output against 3.00 mV/K x T, -40 to 125 C, every corner (function) | <= 3 | % | core and amplifier extracted | 0.6317 | 0.6361 | 0.6518 | ss | met |
+| PTAT output against 3.00 mV/K x T, -40 to 125 C, every corner (function) | <= 3 | % | all four blocks schematic | 0.606 | 0.6362 | 0.6769 | ff | met |
+| Slope from -40 to 125 C, least-squares, untrimmed (extracted core once drawn) (slope) | >= 2.91, <= 3.09 | mV/K | core and amplifier extracted | 2.984 | 3 | 3.012 | ss | met |
+| Slope from -40 to 125 C, least-squares, untrimmed (extracted core once drawn) (slope) | >= 2.91, <= 3.09 | mV/K | all four blocks schematic | 2.984 | 3 | 3.012 | ss | met |
+| Deviation from the best-fit line, -40 to 125 C (linearity) | <= 0.5 | K | core and amplifier extracted | 0.161 | 0.2836 | 0.3292 | ff | met |
+| Deviation from the best-fit line, -40 to 125 C (linearity) | <= 0.5 | K | all four blocks schematic | 0.1608 | 0.283 | 0.3265 | ff | met |
+| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | core and amplifier extracted | -0.5853 |  | 1.772 | tt, 3sigma of 30 samples | met |
+| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | all four blocks schematic | -1.087 |  | 2.368 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | core and amplifier extracted | -1.776 |  | 2.118 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | all four blocks schematic | -2.765 |  | 2.997 | tt, 3sigma of 30 samples | met |
+| Output noise 10 Hz to 10 kHz divided by the slope, rms (noise) | <= 0.08 | K | core and amplifier extracted | 0.05061 | 0.05061 | 0.05061 | tt | met |
+| Output noise 10 Hz to 10 kHz divided by the slope, rms (noise) | <= 0.08 | K | all four blocks schematic | 0.05061 | 0.05061 | 0.05061 | tt | met |
+| Loop phase margin, double injection at the amplifier output (phase_margin) | >= 55 | deg | core and amplifier extracted | 62.82 |  | 71.63 | ff temp=-40 | met |
+| Loop phase margin, double injection at the amplifier output (phase_margin) | >= 55 | deg | all four blocks schematic | 64.13 |  | 73.47 | ff temp=-40 | met |
+| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | core and amplifier extracted | 17.33 |  | 23.62 | ss temp=27 | met |
+| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | all four blocks schematic | 16.17 |  | 23.33 | ss temp=27 | met |
+| Supply current when enabled (supply_current) | <= 60 | uA | core and amplifier extracted | 25.49 | 25.49 | 25.49 | tt | met |
+| Supply current when enabled (supply_current) | <= 60 | uA | all four blocks schematic | 25.49 | 25.49 | 25.49 | tt | met |
+| Python model against the transistors, -40 to 125 C (model_agreement) | <= 0.2 | K | core and amplifier extracted | 0.0005227 | 0.0005227 | 0.00561 | ff | met |
+| Python model against the transistors, -40 to 125 C (model_agreement) | <= 0.2 | K | all four blocks schematic | 0.0004824 | 0.0004824 | 0.005576 | ff | met |
+| noise_stretch (noise_stretch) | <= 0.04 | K | core and amplifier extracted | 0.05061 | 0.05061 | 0.05061 | tt | stretch, missed |
+| noise_stretch (noise_stretch) | <= 0.04 | K | all four blocks schematic | 0.05061 | 0.05061 | 0.05061 | tt | stretch, missed |
+| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -0.5853 |  | 1.772 | tt, 3sigma of 30 samples | stretch, met |
+| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | all four blocks schematic | -1.087 |  | 2.368 | tt, 3sigma of 30 samples | stretch, missed |
+| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -1.776 |  | 2.118 | tt, 3sigma of 30 samples | stretch, missed |
+| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | all four blocks schematic | -2.765 |  | 2.997 | tt, 3sigma of 30 samples | stretch, missed |
+| Amplifier input offset, VA - VB at 27 C, sigma of mismatch (offset) | <= 0.5 | mV | core and amplifier extracted | 0.2067 |  | 0.2067 | tt, sigma of 30 samples | met |
+| Amplifier input offset, VA - VB at 27 C, sigma of mismatch (offset) | <= 0.5 | mV | all four blocks schematic | 0.2891 |  | 0.2891 | tt, sigma of 30 samples | met |
+| Overshoot of VG after a 50 nA step into VB; 16 % is what 55 degrees of margin gives in this loop at tt, 27 C (step_overshoot) | <= 16 | % | core and amplifier extracted | 5.525 |  | 13.21 | ff temp=-40 | met |
+| Overshoot of VG after a 50 nA step into VB; 16 % is what 55 degrees of margin gives in this loop at tt, 27 C (step_overshoot) | <= 16 | % | all four blocks schematic | 5.618 |  | 12.45 | ff temp=-40 | met |
+| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | core and amplifier extracted | 5.702 | 5.702 | 5.702 | tt | met |
+| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | all four blocks schematic | 4.627 | 4.627 | 4.627 | tt | met |
+| Slope of the model built from the block benches, -40 to 125 C, held as the slope row (model_slope) | >= 2.91, <= 3.09 | mV/K | core and amplifier extracted | 2.984 | 3 | 3.012 | ss | met |
+| Slope of the model built from the block benches, -40 to 125 C, held as the slope row (model_slope) | >= 2.91, <= 3.09 | mV/K | all four blocks schematic | 2.984 | 3 | 3.012 | ss | met |
+| Model against the transistors, the project's own bound: a model that dropped the amplifier's offset would read 0.19 K at ff (model_agreement_margin) | <= 0.05 | K | core and amplifier extracted | 0.0005227 | 0.0005227 | 0.00561 | ff | met |
+| Model against the transistors, the project's own bound: a model that dropped the amplifier's offset would read 0.19 K at ff (model_agreement_margin) | <= 0.05 | K | all four blocks schematic | 0.0004824 | 0.0004824 | 0.005576 | ff | met |
+<!-- characteristics: written by tools/datasheet_table.py, end -->
+
+The stretch rows (noise 0.04 K, corrected error 2.0 K) gate nothing. Both are out of reach with the kit's models: the pnp XTI mismatch alone gives 3 x 0.65 K at 125 C, and the pnp base-current flicker noise alone 0.039 K rms.
+
+## Accuracy
+
+You correct the gain once: read VOUT at a known 27 C (300.15 K) and scale every later reading by 300.15 K / VOUT(27 C). The error rows above are taken after that correction, and judged at tt and 1.8 V only.
+
+**At 1.62 V the error at 125 C exceeds the row's 3 K.** With the correction and the reading both at 1.62 V, the error at 125 C is -0.69 K at tt with no mismatch, and a 300-sample review run at tt put mean - 3 sigma at -3.15 K (design review, finding R9; design notes, Open). MP3 has the least headroom there. If your supply sits near 1.62 V and you need 3 K at 125 C, budget this, or correct at a second temperature.
+
+Over the 300 samples of `make mismatch` (the transfer bench at tt, 1.8 V, extracted, samples 1 to 300):
+
+| Temperature | Corrected, mean | Corrected, mean - 3 sigma / mean + 3 sigma | Untrimmed, mean | Untrimmed, mean - 3 sigma / mean + 3 sigma |
+|---|---|---|---|---|
+| -40 C | +0.63 K | -0.74 K / +2.00 K | +1.46 K | -6.42 K / +9.34 K |
+| 27 C | 0 (by the correction) | | +1.07 K | -8.43 K / +10.56 K |
+| 125 C | +0.10 K | -2.28 K / +2.48 K | +1.51 K | -10.68 K / +13.70 K |
+
+Untrimmed means VOUT read at 3.00 mV/K with no correction; the single-point correction removes its gain part. The specification's 3 % row on the untrimmed output is judged without mismatch: with mismatch, the untrimmed mean + 3 sigma above reaches 9.34 K at -40 C, 4.0 % of the reading, so expect some parts beyond 3 % before the correction.
+
+![Error against temperature over 300 samples](img/corrected_error.png)
+
+The model predicts the same spread from mismatch samples of the blocks alone, and splits it by source. From `make model-records` (model, tt, its block benches with the core and amplifier extracted and the output stage schematic, 300 mismatch samples of the blocks drawn with seeds of their own). The mirrors term holds the mirrors' degeneration resistors too; the resistors term is R1 and R_out only. The total is quoted from the samples, not as a sum of the terms:
+
+| Temperature | Mean | mean - 3 sigma / mean + 3 sigma | Sigma | Sigma by source: offset, pnp, mirrors, resistors |
+|---|---|---|---|---|
+| -40 C | +0.63 K | -0.81 K / +2.07 K | 0.48 K | 0.27, 0.35, 0.10, 0.02 K |
+| 125 C | +0.09 K | -2.36 K / +2.54 K | 0.82 K | 0.38, 0.65, 0.16, 0.09 K |
+
+Against the transistors' 300 samples above (sigma 0.46 K cold and 0.79 K hot), the model's sigma is within 5 %, which is about the sampling error of 300 samples. Its draws are independent of the transistor run's: the blocks take seeds of their own (200001 on for the core and output deck, 100001 on for the amplifier's).
+
+![Predicted spread by source](img/model_spread.png)
+
+At 125 C the pnp term dominates: the kit ties each pnp unit's XTI to its IS mismatch, and the IS part, which is PTAT, is removed by the correction while the XTI part is not. The amplifier's offset, 0.20 mV sigma (model records, 300 samples of the amplifier alone; 0.21 mV over the transistor run's 300), leaves 1.79 K per mV at 125 C after the correction (model bench, tt).
+
+## Typical curves
+
+VOUT against temperature at the three corners (`make curves`: transfer bench of `tools/datasheet_curves.toml` at tt, ss and ff, extracted). At tt VOUT is 0.7039 V at -40 C, 0.9036 V at 27 C and 1.1988 V at 125 C; the least-squares slope is 3.0003 mV/K at tt, 2.9844 at ss and 3.0120 at ff.
+
+![VOUT against temperature](img/vout_temperature.png)
+
+Output noise density at tt, 27 C (`make curves`: noise_density bench, `.noise` from 1 Hz to 10 MHz, extracted). It is 14.5 uV/sqrt(Hz) at 10 Hz and 1.73 uV/sqrt(Hz) at 1 kHz; a fit of A/f + B from 1 Hz to 10 kHz gives a white level of 0.917 uV/sqrt(Hz) and a 1/f corner at 2.5 kHz. Integrated over 10 Hz to 10 kHz it is 151.9 uV rms, 0.0506 K. The model, built from the blocks' own noise, gives 0.915 uV/sqrt(Hz), 2.5 kHz and 0.0506 K (model bench of `signoff/gotempsense.toml` at tt, core and amplifier extracted).
+
+![Output noise density](img/noise_density.png)
+
+Loop gain and phase at the corner with the least phase margin, ff, 1.98 V, -40 C (`make curves`: loop bench, double injection at the amplifier output with the full mirror-gate load, extracted). Crossover is at 165 kHz with 62.8 degrees of phase margin and 15.0 dB of gain margin; the DC loop gain is 58.8 dB. The least gain margin of that run is 9.2 dB, at ff, 125 C (crossover 233 kHz, 63.0 degrees).
+
+![Loop gain and phase](img/loop_gain.png)
+
+Start-up from a 10 us supply ramp with EN tied to the supply, at tt and ss, 27 C (`make curves`: startup bench, extracted). VOUT is within 0.3 mV of final 16.7 us after the end of the ramp at tt and 19.0 us at ss. The start-up row also times the IP from EN rising after a long time disabled; that is its slowest case, 23.6 us at ss, 27 C.
+
+![Start-up waveform](img/startup.png)
+
+## ADC interface
+
+**Output resistance.** VOUT is R_out in parallel with the degenerated MP3's output resistance. From an AC current into VOUT at low frequency (`make interface`: adc_output_resistance bench, extracted):
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt, 1.8 V | 171.5 kOhm | 176.0 kOhm | 185.0 kOhm |
+| ss, 1.62 V, resistors high | 191.7 kOhm | 196.8 kOhm | 201.7 kOhm |
+| ff, 1.98 V, resistors low | 149.1 kOhm | 153.0 kOhm | 161.3 kOhm |
+
+With the 5 pF this puts the output pole between 136 kHz (ss, 125 C) and 234 kHz (ff, -40 C).
+
+**Settling of your sampling capacitor.** When your ADC connects its sampling capacitor Cs, charged to another voltage, to VOUT, the charge is shared with the 5 pF and VOUT recovers through the output resistance. Allow at least this time, from the switch closing, for VOUT and Cs to come within 0.3 mV of the final value (`make interface`: adc_settling bench, a transmission gate of kit devices driven by kit inverters from a 100 ps clock edge, Cs a kit MIM capacitor charged to 0 V or to VDD, worst of both, at tt, ss, ff and -40, 27, 125 C, extracted):
+
+| Cs | tt, 27 C | Worst | Where |
+|---|---|---|---|
+| 1 pF | 6.7 us | 9.1 us | ss, 125 C, Cs from 0 V |
+| 2 pF | 8.5 us | 11.5 us | ss, 125 C, Cs from 0 V |
+| 5 pF | 13.1 us | 17.6 us | ss, 125 C, Cs from 0 V |
+
+The first step of VOUT is Cs / (5 pF + Cs) of the difference; with 5 pF from 0 V at 125 C it is 578 mV (ss). If you sample continuously at a rate faster than these times, VOUT carries a DC error that depends on your sampling rate: keep Cs small, or give the IP this time between samples.
+
+**Output excursion at start-up.** While the start-up leg pulls the mirror gates low, the output mirror runs at many times its final current and VOUT rises toward VDD for a few microseconds before it settles. From the startup bench (`make interface`, extracted):
+
+The rows give, at each corner, the temperature of the three (-40, 27, 125 C) with the largest excursion; the highest peak of all is 1.81 V at ff, -40 C.
+
+| Corner | Peak VOUT after the supply ramp | Above final | Time more than 10 mV above final |
+|---|---|---|---|
+| tt, -40 C | 1.65 V | 949 mV | 5.4 us |
+| ss, -40 C | 1.43 V | 730 mV | 10.2 us |
+| ff, -40 C | 1.81 V | 1105 mV | 3.8 us |
+
+When EN rises with the supply already up, after 50 us low or after a long time low, VOUT peaks at up to 1.87 V (ff, 27 C) and stays more than 10 mV above final for up to 10.7 us (ss, -40 C). Your ADC input must tolerate VOUT up to VDD at start-up, and your first valid sample comes after the start-up time above.
+
+## Supply sensitivity
+
+VOUT's change between 1.62 V and 1.98 V (transfer bench, `make interface` at each corner, extracted). The change is largest at the hot end, where MP3 has the least headroom, and most of it lies between 1.62 V and 1.8 V.
+
+| Corner | -40 C | 27 C | 125 C | Largest change over 1.62 to 1.98 V |
+|---|---|---|---|---|
+| tt | 0.149 %/V | 0.155 %/V | 0.757 %/V | 1.09 K |
+| ss | 0.160 %/V | 0.159 %/V | 0.707 %/V | 1.01 K |
+| ff | 0.143 %/V | 0.153 %/V | 0.837 %/V | 1.21 K |
+
+If you correct the gain at one supply and read at another, add this change to the error. If the supply moves after the correction, correct at the supply in use: at tt with no mismatch the corrected error at 125 C is -0.69 K when both the correction and the reading are made at 1.62 V, against +0.05 K at 1.8 V (scratch transfer runs on the schematic; design notes, Open).
+
+## Supply current
+
+From the supply bench (`make interface`, extracted), enabled and 200 us after EN falls:
+
+| Corner | Enabled, -40 / 27 / 125 C | Disabled, -40 / 27 / 125 C |
+|---|---|---|
+| tt, 1.8 V | 20.4 / 25.5 / 32.0 uA | 4.3 / 5.7 / 263 nA |
+| ss, 1.62 V | 18.1 / 22.7 / 28.6 uA | 4.4 / 5.4 / 57 nA |
+| ff, 1.98 V | 23.7 / 29.4 / 37.0 uA | 4.3 / 10.9 / 1083 nA |
+
+The disabled current at 125 C is the leakage of the large lvt mirrors and of the input pair, whose wells sit on VDD.
+
+## Resolution against averaging time
+
+From the model (`make model-records`, tt, 27 C, its output noise density from the blocks' `.noise` runs, 1 mHz to 100 MHz) and, up to 1 ms, from the whole circuit's `.noise` (the noise_density bench of `make curves`, 1 Hz to 10 MHz, extracted): the two-sample deviation of a reading averaged over the time, read at the slope. The two-sample form is used because the rms of a single average grows without bound with flicker noise as the observation lengthens.
+
+| Averaging time | 1 us | 10 us | 100 us | 1 ms | 10 ms | 100 ms | 1 s |
+|---|---|---|---|---|---|---|---|
+| Resolution, whole circuit's `.noise` (extracted) | 95 mK | 69 mK | 28 mK | 19.5 mK | | | |
+| Resolution, model | 123 mK | 66 mK | 28 mK | 19.5 mK | 18.2 mK | 17.9 mK | 17.8 mK |
+
+![Resolution against averaging time](img/resolution.png)
+
+The white noise, limited by the output pole, sets the resolution for short averaging times and falls as 1/sqrt(time); from the white level above (0.917 uV/sqrt(Hz)) and the model's floor (17.8 mK) the two are equal near 0.14 ms. Beyond that the flicker noise, mostly of the pnp base currents and of the amplifier's nfet load mirror (design notes, Noise), holds the resolution near 18 mK however long you average. The model's density holds below the loop's crossover (164 kHz at tt, 27 C) and runs high above it, so for 10 us and less take the whole circuit's row.
+
+## The model
+
+`model/` is a Python model of error and noise. Its bench (`model` in the sign-off) simulates the blocks alone at the corner: the core with test currents into its emitter nodes (VBE of Q1 and of the Q2 array, and R1), the core and output mirror on one bench gate source (the mirror currents; R_out comes from a test current into VOUT with MP3 held off), the amplifier in a unity-gain bench servo (its input offset against temperature), and the `.noise` of each. It then solves the loop, VOUT = m (R_out / R1) (delta VBE - Vos), with the mirror ratio m read where the core runs, and compares it with the whole circuit's transfer in the same bench.
+
+From the model bench of `signoff run signoff/gotempsense.toml` (its block benches and its whole-circuit transfer with the core and amplifier extracted, the output stage schematic), with no mismatch:
+
+| Corner | Agreement with the transistors | Slope, model / transistors | Corrected error at -40 C / 125 C | Output noise | Offset sensitivity at 125 C |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 0.0005 K | 3.0003 / 3.0003 mV/K | +0.65 / +0.05 K | 0.0506 K | 1.79 K/mV |
+| ss, 1.62 V | 0.0022 K | 2.9844 / 2.9844 mV/K | +0.80 / -0.84 K | 0.0512 K | 1.94 K/mV |
+| ff, 1.98 V | 0.0056 K | 3.0120 / 3.0120 mV/K | +0.49 / +0.46 K | 0.0502 K | 1.78 K/mV |
+
+The noise at ss and ff is at the corner's own temperature (-40 C and 125 C). The schematic run gives the same agreement within 0.0001 K. At tt that run's 30 block samples predict mean +- 3 sigma out to 2.23 K at -40 C and 2.80 K at 125 C (sigma 0.92 K at 125 C); a sigma from 30 samples is uncertain by about 13 %, and the 300-sample records above are the prediction to use.
+
+## Layout
+
+| Block | Size | Area |
+|---|---|---|
+| ptat_core | 108.3 x 84.3 um | 9,132 um2 |
+| ptat_amp | 324.9 x 131.4 um | 42,702 um2 |
+
+Both pass DRC (KLayout and Magic) and LVS in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`. The core places Q1 at the centre of a 3 by 3 pnp array with the eight Q2 units around it, and the mirrors MP1 and MP2 as interleaved fingers in one row. The amplifier's input pair is interdigitated in two-finger units, ABBA, with dummies, and the Miller capacitor sits over the nfet rows. Plotted from the GDS that `make layout` writes (`make curves`):
+
+![ptat_core layout](img/layout_ptat_core.png)
+
+![ptat_amp layout](img/layout_ptat_amp.png)
+
+ptat_startup and ptat_output are not drawn; their figures come from their schematics with estimated wire loads.
+
+## Not verified
+
+- No silicon. Every figure is a simulation with the kit's models in ngspice.
+- No periodic noise analysis: ngspice has none. The output noise comes from `.noise` at the operating point only, and devices are silent in the transient runs.
+- The extraction is capacitance only (`parasitics = "c"`); no resistance of the wiring is simulated.
+- The error rows are judged at tt and 1.8 V over 30 samples; the 300-sample figures come from `make mismatch`, outside CI. Mismatch is not run at ss or ff.
+- The skewed corners (sf, fs) and the resistor corners against the transistor ones are run by `make crossings`, outside CI, on the transfer, loop and start-up benches only.
+- Aging, stress from packaging, self-heating and substrate noise from the rest of the chip are not modelled.
+- The EN input's threshold, its load and its behaviour with a slow edge are not characterised.
+- ptat_startup and ptat_output are not drawn, and there is no layout of the top cell and no abstract view (LEF) for placement.
+- Only DRC and LVS of the drawn blocks were run; the antenna and density rules were not checked.
+- VOUT while EN is low is not measured. By the netlist, MP3 is off and R_out pulls VOUT to VSS.
+- The rejection of supply ripple at AC frequencies is not simulated; only the DC supply sensitivity above is.
+- The error spread is judged at tt and 1.8 V only; at 1.62 V it exceeds the row (see Accuracy).
+- The resolution for averaging times of 10 us and less comes from the model above the loop's crossover, where it is an estimate.
