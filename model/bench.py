@@ -1,4 +1,5 @@
 """Block benches, the model and the whole circuit at one corner"""
+import argparse
 import concurrent.futures
 import dataclasses
 import json
@@ -102,7 +103,10 @@ def table(temps, values):
 
 
 def servo_values(point, grid):
-    return {"common_table": table(point.temp_c, point.common), "gate_table": table(point.temp_c, point.gate),
+    # the running gate and common-mode voltages on the grid's own temperatures
+    temps = temperatures(grid["temp_step"])
+    return {"common_table": table(temps, np.interp(temps, point.temp_c, point.common)),
+            "gate_table": table(temps, np.interp(temps, point.temp_c, point.gate)),
             "temp_step": grid["temp_step"]}
 
 
@@ -200,12 +204,8 @@ def sample_runs(corner, nominal_point, count, jobs=1):
     takes a third range, so that no two devices share their numbers.
     """
     temps = temperatures(COARSE["temp_step"])
-    coarse_point = blocks.OperatingPoint(*[
-        np.interp(temps, nominal_point.temp_c, getattr(nominal_point, field.name))
-        if field.name != "temp_c" else temps
-        for field in dataclasses.fields(blocks.OperatingPoint)])
     chunks = (deck_text("blocks.sp", block_values(corner.vdd, COARSE)),
-              deck_text("amplifier.sp", servo_values(coarse_point, COARSE)))
+              deck_text("amplifier.sp", servo_values(nominal_point, COARSE)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda seed: sample_run(corner, temps, chunks, seed), range(1, count + 1)))
     return temps, results
@@ -227,7 +227,6 @@ def whole_circuit(corner):
 
 
 def main():
-    import argparse
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=None,
                         help="mismatch samples of the blocks (default: 30 at the typical corner, else none)")

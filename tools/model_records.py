@@ -50,7 +50,7 @@ def spread_rows(record):
     return rows
 
 
-def resolution_rows(record, slope, spectrum=None):
+def resolution_rows(record, slope, spectrum):
     """Resolution from the model's density, and from the whole circuit's up to TRANSISTOR_LIMIT.
 
     The model's density holds below the loop's crossover only, so short averaging times take
@@ -61,7 +61,7 @@ def resolution_rows(record, slope, spectrum=None):
     rows = []
     for time in AVERAGING_TIMES:
         transistors = None
-        if spectrum is not None and time <= TRANSISTOR_LIMIT:
+        if time <= TRANSISTOR_LIMIT:
             transistors = equations.averaged_rms(spectrum[0], spectrum[1] / slope, time)
         rows.append((time, equations.averaged_rms(frequency, density, time), transistors))
     return rows
@@ -75,7 +75,7 @@ def read_spectrum(path):
     return table["frequency"], table["onoise_spectrum"]
 
 
-def markdown(record, slope, spectrum=None):
+def markdown(record, slope, spectrum):
     blocks, amplifier = record["block_seeds"], record["amplifier_seeds"]
     lines = [f"Model records: model bench at tt, core and amplifier extracted, output schematic, "
              f"{record['samples']} mismatch samples of the blocks (core and output seeds {blocks[0]} to {blocks[1]}, "
@@ -97,7 +97,7 @@ def markdown(record, slope, spectrum=None):
     return "\n".join(lines) + "\n"
 
 
-def plots(record, slope, folder, spectrum=None):
+def plots(record, slope, folder, spectrum):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -107,9 +107,8 @@ def plots(record, slope, folder, spectrum=None):
     fig, axis = pyplot.subplots(figsize=(WIDTH, 4.0), dpi=DPI)
     axis.loglog([row[0] for row in rows], [row[1] * 1e3 for row in rows], "o-", color="tab:blue", label="model")
     whole = [row for row in rows if row[2] is not None]
-    if whole:
-        axis.loglog([row[0] for row in whole], [row[2] * 1e3 for row in whole], "s--", color="tab:red",
-                    label="whole circuit .noise, extracted")
+    axis.loglog([row[0] for row in whole], [row[2] * 1e3 for row in whole], "s--", color="tab:red",
+                label="whole circuit .noise, extracted")
     axis.legend(fontsize=8)
     axis.set_xlabel("averaging time (s)")
     axis.set_ylabel("resolution, rms (mK)")
