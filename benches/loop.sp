@@ -11,8 +11,8 @@ renable enable en 1k
 
 * the four blocks as the top cell joins them, VG split at the amplifier output
 xcore vdd 0 vg va vb ptat_core
-xamp vdd 0 en va vb vgamp ptat_amp
-xstart vdd 0 en vg ptat_startup
+xamp vdd 0 enable va vb vgamp ptat_amp
+xstart vdd 0 en vg enable ptat_startup
 xout vdd 0 vg vout ptat_output
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 

@@ -6,8 +6,8 @@ rsupply supply vdd 10
 venable enable 0 pwl(0 0 10u {vdd} 80u {vdd} 80.1u 0 130u 0 130.1u {vdd})
 renable enable en 1k
 xcore vdd 0 vg va vb ptat_core
-xamp vdd 0 en va vb vg ptat_amp
-xstart vdd 0 en vg ptat_startup
+xamp vdd 0 enable va vb vg ptat_amp
+xstart vdd 0 en vg enable ptat_startup
 xout vdd 0 vg vout ptat_output
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 istep 0 vb pwl(0 0 200u 0 200.1u 50n)
@@ -18,8 +18,8 @@ rsupply2 supply2 vdd2 10
 venable2 enable2 0 pwl(0 0 20u 0 20.1u {vdd})
 renable2 enable2 en2 1k
 xcore2 vdd2 0 vg2 va2 vb2 ptat_core
-xamp2 vdd2 0 en2 va2 vb2 vg2 ptat_amp
-xstart2 vdd2 0 en2 vg2 ptat_startup
+xamp2 vdd2 0 enable2 va2 vb2 vg2 ptat_amp
+xstart2 vdd2 0 en2 vg2 enable2 ptat_startup
 xout2 vdd2 0 vg2 vout2 ptat_output
 xload2 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 

@@ -18,6 +18,12 @@ def figures(run):
     # supply sensitivity from the sweeps at both ends of the range
     low, high = measure.read_supply_sweeps(run, temp_c)
     result.update(measure.supply_figures(temp_c, table["v(vout)"], low, high))
+
+    # corrected errors with the correction and the reading at each end of the range
+    for name, sweep in (("low_supply", low), ("high_supply", high)):
+        errors = measure.transfer_figures(temp_c, sweep)
+        result[f"error_cold_{name}"] = errors["error_cold"]
+        result[f"error_hot_{name}"] = errors["error_hot"]
     return result
 
 

@@ -288,6 +288,109 @@ def overshoot_percent(time, value, start, stop, final_span=2e-6):
     return max(0.0, float(np.max(excursion)) - 1.0) * 100.0
 
 
+# supply ripple and steps
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of value from start to stop (s)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 3 or time.size != value.size or np.any(np.diff(time) < 0):
+        raise MeasureError("mean: need increasing times, one value each")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"mean: window {start:g} to {stop:g} s outside the record")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    if times.size < 4:
+        raise MeasureError("mean: too few points in the window")
+    area = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
+    return float(area / (stop - start))
+
+
+def ripple_figures(time, vout, quiet, shifted, quiet_tolerance=0.1e-3):
+    """Shift of VOUT's mean under ripple (K at 3.00 mV/K) and its peak-to-peak ripple (mV).
+
+    quiet and shifted are (start, stop) windows before and after the ripple starts. VOUT must
+    hold within quiet_tolerance over the quiet window, or the reference is not settled.
+    """
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    before = (time >= quiet[0]) & (time <= quiet[1])
+    if np.count_nonzero(before) < 2:
+        raise MeasureError("ripple: too few points in the quiet window")
+    if np.ptp(vout[before]) > quiet_tolerance:
+        raise MeasureError(f"ripple: VOUT moves {np.ptp(vout[before]) * 1e3:.3g} mV before the ripple starts")
+    reference = window_mean(time, vout, *quiet)
+    mean = window_mean(time, vout, *shifted)
+    after = (time >= shifted[0]) & (time <= shifted[1])
+    middle = 0.5 * (shifted[0] + shifted[1])
+    drift = window_mean(time, vout, middle, shifted[1]) - window_mean(time, vout, shifted[0], middle)
+    return {
+        "shift": (mean - reference) / SLOPE_TARGET,
+        "ripple": float(np.ptp(vout[after])) * 1e3,
+        "shift_drift": drift / SLOPE_TARGET,
+        "vout_quiet": reference,
+    }
+
+
+def rejection_figures(frequency, ratio, lowest=10.0, highest=10e6):
+    """Largest and lowest-frequency gain from the supply to VOUT, in dB, over lowest to highest (Hz)."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.abs(np.asarray(ratio))
+    if frequency.size < 3 or frequency.size != gain.size or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("rejection: need increasing frequencies, one value each")
+    if frequency[0] > lowest * 1.001 or frequency[-1] < highest * 0.999:
+        raise MeasureError(f"rejection: sweep does not cover {lowest:g} to {highest:g} Hz")
+    if np.any(gain <= 0):
+        raise MeasureError("rejection: zero gain")
+    decibel = 20 * np.log10(gain)
+    peak = int(np.argmax(decibel))
+    return {
+        "peak": float(decibel[peak]),
+        "peak_frequency": float(frequency[peak]),
+        "low": float(np.interp(np.log10(lowest), np.log10(frequency), decibel)),
+    }
+
+
+def step_figures(time, vout, steps, tolerance):
+    """Settle time (s) and largest excursion (V) of VOUT after each supply step.
+
+    steps maps a name to the (start, stop) window of one step, from the start of its edge.
+    """
+    result = {}
+    for name, (start, stop) in steps.items():
+        settle, final = settle_time(time, vout, start, stop, tolerance)
+        window = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
+        result[f"settle_{name}"] = settle
+        result[f"excursion_{name}"] = float(np.max(np.abs(np.asarray(vout)[window] - final)))
+    return result
+
+
+def crossing_time(time, value, level, rising, after=0.0):
+    """First time after a given time at which value crosses level in the given direction."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    level = np.broadcast_to(np.asarray(level, dtype=float), value.shape)
+    above = value > level
+    for index in range(1, time.size):
+        if time[index] <= after:
+            continue
+        if above[index] == rising and above[index - 1] != rising:
+            d0 = value[index - 1] - level[index - 1]
+            d1 = value[index] - level[index]
+            return float(time[index - 1] + (time[index] - time[index - 1]) * d0 / (d0 - d1))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing after {after:g} s")
+
+
+def enable_state(vout, temp_c, off_level=10e-3):
+    """The error of VOUT (%) against the state it shows: 0 when off (below off_level), else
+    against 3.00 mV/K x T; and whether it runs."""
+    if vout < off_level:
+        return 0.0, False
+    target = SLOPE_TARGET * (temp_c + KELVIN)
+    return abs(vout / target - 1.0) * 100.0, True
+
+
 # loop
 
 def double_injection(voltage_ratio, current_ratio):

@@ -2,7 +2,7 @@
 
 .subckt gotempsense VDD VSS EN VOUT
 XCORE VDD VSS VG VA VB ptat_core
-XAMP VDD VSS EN VA VB VG ptat_amp
-XSTART VDD VSS EN VG ptat_startup
+XAMP VDD VSS ENABLE VA VB VG ptat_amp
+XSTART VDD VSS EN VG ENABLE ptat_startup
 XOUT VDD VSS VG VOUT ptat_output
 .ends gotempsense

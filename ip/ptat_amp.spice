@@ -1,6 +1,6 @@
 * ptat_amp
 
-.subckt ptat_amp VDD VSS EN VA VB VG
+.subckt ptat_amp VDD VSS ENABLE VA VB VG
 
 * bias leg
 * Quarter copy of the core mirror unit (430/4.5 on 28.7 kOhm), so the bias follows the
@@ -94,12 +94,12 @@ XMILLER MILLER VG sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5
 * XPRESET holds MILLER at VDD while EN is low, so Cc rests near the charge it carries
 * when running. Without it Cc rests at the full supply, and the first cut's amplifier
 * needed 50 us at ss to recharge it after EN rose.
-XENABLEP VG EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XPRESET MILLER EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XENABLEP VG ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XPRESET MILLER ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
 * XNULLSWITCH opens the preset's path into STAGE1 while EN is low. Without it 5 uA flows
 * from the preset through Rz into the first stage.
 * switch, a few hundred Ohm in series with Rz when on
-XNULLSWITCH STAGE1 EN NULLSTART VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.9 as=0.9 pd=4.9 ps=4.9
-XENABLEN FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNULLSWITCH STAGE1 ENABLE NULLSTART VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.9 as=0.9 pd=4.9 ps=4.9
+XENABLEN FOOT ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends ptat_amp

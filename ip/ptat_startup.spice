@@ -1,6 +1,12 @@
 * ptat_startup
 
-.subckt ptat_startup VDD VSS EN VG
+.subckt ptat_startup VDD VSS EN VG ENABLE
+
+* enable buffer
+XENBUFP ENABLE_N EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENBUFN ENABLE_N EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENINVP ENABLE ENABLE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XENINVN ENABLE ENABLE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica of the mirrors
 * Sized against MP1 (430/4.5 on 28.7 kOhm): SENSE rises once the core carries 0.18
@@ -14,7 +20,7 @@ XMSENSE SENSE VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=
 * Keep W at 0.6 um: the nfet_01v8 bin for W 0.42 to 0.55 um at L 8 to 20 um
 * stops ngspice at ss (Pclm < 0).
 * deliberately weak, 16 x L 20 sets 125 to 505 nA over corners (255 nA at tt 27 C)
-XMSWITCH SENSE EN SINKTOP VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMSWITCH SENSE ENABLE SINKTOP VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMSINK1 SINKTOP VDD SINKTAP1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMSINK2 SINKTAP1 VDD SINKTAP2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMSINK3 SINKTAP2 VDD SINKTAP3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -34,7 +40,7 @@ XMSINK16 SINKTAP15 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.
 
 * SENSE held high while disabled
 * switch, minimum size
-XMRESET SENSE EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRESET SENSE ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pull-down on VG
 * Its well sits on VG, not VDD: without body effect it still pulls VG below the
@@ -46,7 +52,7 @@ XMPULL PULLFOOT SENSE VG VG sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4
 * XMPULL leaks about 5 uA at ff, 125 C with its gate, source and well all at VDD, so
 * the foot opens its path while EN is low.
 * switch, wide enough to add little to XMPULL's resistance
-XMFOOT PULLFOOT EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFOOT PULLFOOT ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire load, estimate
 CWIRESENSE SENSE VSS 20f

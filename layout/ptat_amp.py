@@ -72,12 +72,12 @@ STRING_GAP = 1.5
 MIM_GAP = 2.0
 
 # nets that leave their row, in riser order, VG next to the capacitor's bottom plate
-SPINE = ["VG", "MILLER", "NULLSTART", "FOOT", "VBPFILTER", "VBP", "BIAS", "EN", "VSS", "VDD", "TAIL",
+SPINE = ["VG", "MILLER", "NULLSTART", "FOOT", "VBPFILTER", "VBP", "BIAS", "ENABLE", "VSS", "VDD", "TAIL",
          "DIODE", "STAGE1"]
 
 # nets joining the two pair rows beyond their right end
 PAIR_SPINE = ["VDD", "TAIL", "DIODE", "STAGE1", "VA", "VB"]
-PORTS = ["VDD", "VSS", "EN", "VA", "VB", "VG"]
+PORTS = ["VDD", "VSS", "ENABLE", "VA", "VB", "VG"]
 
 
 # A band of devices between two tap strips, with met2 buses below for the sources and drains and
@@ -198,13 +198,13 @@ def main(path):
 
     second = Row(cell, "load_second", 0, first.y1 + ROW_GAP,
                  ["VSS", "DIODE", "STAGE1", "BIAS", "VBP", "NULLSTART", "FOOT"],
-                 ["DIODE", "VSS", "BIAS", "VBPFILTER", "EN"],
+                 ["DIODE", "VSS", "BIAS", "VBPFILTER", "ENABLE"],
                  max(LOAD_WIDTH / LOAD_FINGERS, FILTER_CAP_WIDTH), "n", "VSS")
     interdigitated(second, interleave(LOAD_FINGERS, LOAD_ROWS, 1), *load)
     second.mos(BIASN_WIDTH, BIASN_LENGTH, ["BIAS", "VSS", "VBP"], ["BIAS", "BIAS"])
     second.mos(FILTER_CAP_WIDTH, FILTER_CAP_LENGTH, ["VSS", "VSS"], ["VBPFILTER"])
-    second.mos(NULL_SWITCH_WIDTH, NULL_SWITCH_LENGTH, ["STAGE1", "NULLSTART"], ["EN"], source_drain=0.45)
-    second.mos(ENABLEN_WIDTH, ENABLEN_LENGTH, ["FOOT", "VSS"], ["EN"])
+    second.mos(NULL_SWITCH_WIDTH, NULL_SWITCH_LENGTH, ["STAGE1", "NULLSTART"], ["ENABLE"], source_drain=0.45)
+    second.mos(ENABLEN_WIDTH, ENABLEN_LENGTH, ["FOOT", "VSS"], ["ENABLE"])
     second.close_well()
     rows = [first, second]
 
@@ -217,7 +217,7 @@ def main(path):
     print("ptat_amp: bias row")
     bottom = ["VDD", "BIAS", "BIASSOURCE", "VBP", "TAIL", "TAILSOURCE", "VG", "MILLER", "NULLSTART", "VBPFILTER"]
     bias = Row(cell, "bias", max(risers.values()) + RISER_WIDTH / 2 + 1.0,
-               first.band("up")[0] - BAND_GAP - len(bottom) * BUS_PITCH, bottom, ["VG", "VBP", "VBPFILTER", "EN"],
+               first.band("up")[0] - BAND_GAP - len(bottom) * BUS_PITCH, bottom, ["VG", "VBP", "VBPFILTER", "ENABLE"],
                BIASP_WIDTH / BIASP_FINGERS, "p", "VDD", well=True)
     bands = [first.band("down"), bias.band("down"), first.band("up"), second.band("down"), bias.band("up"),
              second.band("up")]
@@ -230,7 +230,7 @@ def main(path):
              ["VBPFILTER"] * TAIL_FINGERS, lvt=True)
     bias.mos(SOURCE_WIDTH / SOURCE_FINGERS, SOURCE_LENGTH, alternate("VDD", "VG", SOURCE_FINGERS),
              ["VBPFILTER"] * SOURCE_FINGERS, lvt=True)
-    bias.mos(SWITCHP_WIDTH, SWITCHP_LENGTH, ["VG", "VDD", "MILLER"], ["EN", "EN"])
+    bias.mos(SWITCHP_WIDTH, SWITCHP_LENGTH, ["VG", "VDD", "MILLER"], ["ENABLE", "ENABLE"])
     bias.close_well()
     rows.append(bias)
 
