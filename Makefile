@@ -59,12 +59,14 @@ mismatch: build/requirements.stamp layout
 	$(PYTHON) tools/mismatch_summary.py build/mismatch/spec/transfer --samples $(SAMPLES)
 
 # each block's shortest benches at the crossings of the ranges, outside CI
+# The supply benches run at the skewed crossings, sf and fs, where the two polarities part.
 # signoff sim exits non-zero on a missed row too, so its status counts as a failure only when no
 # row missed. Missed rows are listed in build/crossings.txt, and a bench that fails fails the target.
 CROSSINGS := ff_low_supply tt_passives_high tt_passives_low ff_passives_high ss_passives_low \
   sf_low_supply_passives_high sf_low_supply_passives_low sf_high_supply_passives_high sf_high_supply_passives_low \
   fs_low_supply_passives_high fs_low_supply_passives_low fs_high_supply_passives_high fs_high_supply_passives_low
 CROSSING_BENCHES := transfer loop startup
+SKEWED_BENCHES := ripple psrr linestep enable_ramp
 crossings: build/requirements.stamp layout
 	@rm -rf build/crossings build/crossings.txt
 	@mkdir -p build/crossings
@@ -73,7 +75,9 @@ crossings: build/requirements.stamp layout
 	  cat tools/crossings_corners.toml; } > build/crossings.toml
 	@for corner in $(CROSSINGS); do \
 	  mkdir -p build/crossings/$$corner; \
-	  for bench in $(CROSSING_BENCHES); do \
+	  benches="$(CROSSING_BENCHES)"; \
+	  case $$corner in sf_*|fs_*) benches="$$benches $(SKEWED_BENCHES)";; esac; \
+	  for bench in $$benches; do \
 	    echo "crossings: $$bench at $$corner"; \
 	    log=build/crossings/$$corner/$$bench.log; \
 	    signoff sim build/crossings.toml $$bench --corner $$corner --samples 0 -j $(JOBS) \

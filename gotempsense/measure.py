@@ -587,18 +587,30 @@ MAIN_FIGURES = {
     "transfer": ["slope", "linearity", "ptat_error", "supply_error"],
     "loop": ["phase_margin", "crossover"],
     "startup": ["settle_time", "step_overshoot"],
+    "ripple": ["shift", "ripple"],
+    "psrr": ["peak", "peak_frequency"],
+    "linestep": ["settle_time", "sense_margin"],
+    "enable_ramp": ["threshold_high", "threshold_low", "hysteresis", "settle_time"],
 }
 
 
-def _run_temperature(crossing, name):
-    # run folders are CROSSING, or CROSSING_temp_T for each temperature of a row's at-list
+AT_PARAMETERS = ("temp", "ripple_frequency", "enable_fraction")
+SUPPLY_BENCHES = ("ripple", "psrr", "linestep", "enable_ramp")
+SKEWED_PREFIXES = ("sf_", "fs_")
+
+
+def _run_point(crossing, name):
+    # run folders are CROSSING, or CROSSING_PARAMETER_VALUE for each value of a row's at-list
     if name == crossing:
         return None
-    prefix = f"{crossing}_temp_"
+    prefix = f"{crossing}_"
     if not name.startswith(prefix):
         return False
+    parameter, _, value = name[len(prefix):].rpartition("_")
+    if parameter not in AT_PARAMETERS:
+        return False
     try:
-        return float(name[len(prefix):])
+        return parameter, float(value)
     except ValueError:
         return False
 
@@ -611,24 +623,33 @@ def crossing_line(folder, crossing, bench, names=None):
         raise MeasureError(f"{runs}: missing")
     found = []
     for run in runs.iterdir():
-        temp = _run_temperature(crossing, run.name)
-        if temp is not False:
-            found.append((-math.inf if temp is None else temp, temp, run))
+        point = _run_point(crossing, run.name)
+        if point is not False:
+            found.append((("", -math.inf) if point is None else point, point, run))
     if not found:
         raise MeasureError(f"{runs}: no run at {crossing}")
     parts = []
-    for _, temp, run in sorted(found):
+    for _, point, run in sorted(found, key=lambda item: item[0]):
         figures = pick_figures(run / "post.log", names)
         values = "  ".join(f"{name} {figures[name]:.5g}" for name in names)
-        parts.append(values if temp is None else f"{temp:g} C: {values}")
+        if point is None:
+            parts.append(values)
+        elif point[0] == "temp":
+            parts.append(f"{point[1]:g} C: {values}")
+        else:
+            parts.append(f"{point[0]} {point[1]:g}: {values}")
     return f"{crossing:<32} {bench:<9} " + " | ".join(parts)
 
 
-def crossings_table(root, crossings, benches=tuple(MAIN_FIGURES)):
-    """Print a line per crossing and bench from root/CROSSING/BENCH, and return 1 if any failed."""
+def crossings_table(root, crossings, benches=("transfer", "loop", "startup"), skewed_benches=SUPPLY_BENCHES):
+    """Print a line per crossing and bench from root/CROSSING/BENCH, and return 1 if any failed.
+
+    skewed_benches run at the sf and fs crossings only.
+    """
     failed = 0
     for crossing in crossings:
-        for bench in benches:
+        wanted = list(benches) + (list(skewed_benches) if crossing.startswith(SKEWED_PREFIXES) else [])
+        for bench in wanted:
             try:
                 print(crossing_line(pathlib.Path(root) / crossing / bench, crossing, bench))
             except MeasureError as error:

@@ -286,12 +286,28 @@ def test_crossing_line_of_a_failed_run_fails(tmp_path):
         measure.crossing_line(tmp_path, "ff_low", "transfer")
 
 
+def test_crossing_line_orders_ripple_frequencies(tmp_path):
+    for frequency, shift in [("2000000.0", -0.15), ("100000.0", 0.05)]:
+        write_run(tmp_path, "ripple", f"sf_low_ripple_frequency_{frequency}", f"shift = {shift}\nripple = 1.5\n")
+    line = measure.crossing_line(tmp_path, "sf_low", "ripple")
+    assert line.index("ripple_frequency 100000: shift 0.05") < line.index("ripple_frequency 2e+06: shift -0.15")
+
+
+def test_crossings_table_runs_supply_benches_at_skewed_crossings(tmp_path, capsys):
+    for crossing in ["tt_high", "sf_high"]:
+        write_run(tmp_path / crossing / "transfer", "transfer", crossing,
+                  "slope = 3.01\nlinearity = 0.3\nptat_error = 0.4\nsupply_error = 0.8\n")
+    assert measure.crossings_table(tmp_path, ["tt_high"], ["transfer"], ["psrr"]) == 0
+    assert measure.crossings_table(tmp_path, ["sf_high"], ["transfer"], ["psrr"]) == 1
+    assert "sf_high" in capsys.readouterr().out.split("failed")[0].splitlines()[-1]
+
+
 def test_crossings_table_reports_failure(tmp_path, capsys):
     write_run(tmp_path / "tt_high" / "transfer", "transfer", "tt_high",
               "slope = 3.01\nlinearity = 0.3\nptat_error = 0.4\nsupply_error = 0.8\n")
-    assert measure.crossings_table(tmp_path, ["tt_high"], ["transfer"]) == 0
+    assert measure.crossings_table(tmp_path, ["tt_high"], ["transfer"], []) == 0
     assert "slope 3.01" in capsys.readouterr().out
-    assert measure.crossings_table(tmp_path, ["tt_high"], ["transfer", "loop"]) == 1
+    assert measure.crossings_table(tmp_path, ["tt_high"], ["transfer", "loop"], []) == 1
     assert "failed" in capsys.readouterr().out
 
 

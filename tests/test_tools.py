@@ -26,7 +26,9 @@ def write_samples(folder, cold_values):
         run = folder / f"tt_sample_{index}"
         run.mkdir(parents=True)
         run.joinpath("post.log").write_text(
-            f"slope = 3.0\nerror_cold = {cold!r}\nerror_hot = {-2 * cold!r}\noffset = {0.5 * cold!r}\n")
+            f"slope = 3.0\nerror_cold = {cold!r}\nerror_hot = {-2 * cold!r}\noffset = {0.5 * cold!r}\n"
+            f"error_cold_low_supply = {cold + 1.0!r}\nerror_hot_low_supply = {-3 * cold!r}\n"
+            f"error_cold_high_supply = {cold - 1.0!r}\nerror_hot_high_supply = {3 * cold!r}\n")
 
 
 def test_summary_of_known_samples(tmp_path):
@@ -42,6 +44,10 @@ def test_summary_of_known_samples(tmp_path):
     assert rows[("error_hot", 4)][0] == pytest.approx(-5.0, abs=1e-3)
     assert rows[("error_hot", 4)][1] == pytest.approx(2 * sigma, abs=1e-3)
     assert rows[("offset", 4)][1] == pytest.approx(sigma / 2, abs=1e-3)
+    assert rows[("error_cold_low_supply", 4)][0] == pytest.approx(3.5, abs=1e-3)
+    assert rows[("error_cold_high_supply", 4)][0] == pytest.approx(1.5, abs=1e-3)
+    assert rows[("error_hot_low_supply", 4)][0] == pytest.approx(-7.5, abs=1e-3)
+    assert rows[("error_hot_high_supply", 4)][1] == pytest.approx(3 * sigma, abs=1e-3)
 
 
 def test_summary_windows_take_the_first_samples(tmp_path):

@@ -7,18 +7,20 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from gotempsense import measure  # noqa: E402
 
-FIGURES = {"error_cold": "K", "error_hot": "K", "offset": "mV"}
+FIGURES = {"error_cold": "K", "error_hot": "K", "offset": "mV",
+           "error_cold_low_supply": "K", "error_hot_low_supply": "K",
+           "error_cold_high_supply": "K", "error_hot_high_supply": "K"}
 WINDOWS = [30, 300]
 
 
 def summary(folder, corner, count, windows=WINDOWS):
     """Lines of the table: mean, sigma and mean -+ 3 sigma of each figure over samples 1 to N."""
     samples = measure.read_samples(folder, corner, count, list(FIGURES))
-    lines = [f"{'figure':<12}{'samples':>12}{'mean':>10}{'sigma':>10}{'mean - 3 sigma':>16}{'mean + 3 sigma':>16}  unit"]
+    lines = [f"{'figure':<24}{'samples':>12}{'mean':>10}{'sigma':>10}{'mean - 3 sigma':>16}{'mean + 3 sigma':>16}  unit"]
     for window in sorted({min(window, count) for window in windows}):
         for name, unit in FIGURES.items():
             spread = measure.spread(samples[name][:window])
-            lines.append(f"{name:<12}{f'1 to {window}':>12}{spread['mean']:>+10.3f}{spread['sigma']:>10.3f}"
+            lines.append(f"{name:<24}{f'1 to {window}':>12}{spread['mean']:>+10.3f}{spread['sigma']:>10.3f}"
                          f"{spread['low']:>+16.3f}{spread['high']:>+16.3f}  {unit}")
     return lines
 
