@@ -56,5 +56,13 @@ let vdsat_source = @m.xdut.xamp.xsource.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let vds_mp3 = @m.xdut.xout.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]
 let vdsat_mp3 = @m.xdut.xout.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 wrdata headroom.dat vg vds_tail vdsat_tail vds_pair_a vdsat_pair_a vds_pair_b vdsat_pair_b vds_load_a vdsat_load_a vds_load_b vdsat_load_b vds_drive vdsat_drive vds_source vdsat_source vds_mp3 vdsat_mp3
+
+* MP3 again at the low end of the supply, where it has the least headroom
+alter vsupply dc = 1.62
+alter venable dc = 1.62
+dc temp -40 125 5
+let vds_mp3 = @m.xdut.xout.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]
+let vdsat_mp3 = @m.xdut.xout.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+wrdata headroom_low_supply.dat vds_mp3 vdsat_mp3
 .endc
 .end

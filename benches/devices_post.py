@@ -41,6 +41,10 @@ def figures(run):
         result[f"margin_{group}"] = min(
             measure.least_margin(headroom[f"vds_{device}"], headroom[f"vdsat_{device}"]) for device in devices)
 
+    # MP3 at 1.62 V
+    low = measure.read_table(run / "headroom_low_supply.dat", ["vds_mp3", "vdsat_mp3"])
+    result["margin_mp3_low_supply"] = measure.least_margin(low["vds_mp3"], low["vdsat_mp3"])
+
     # shares of the output noise power
     totals = measure.read_noise_totals(run / "noise_devices.txt", keep_kind=True)
     total = totals.pop("onoise_total")

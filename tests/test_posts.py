@@ -154,6 +154,9 @@ def write_headroom(path, points, dip="pair_b"):
         columns[f"vdsat_{device}"] = np.full(points, -0.3)
     columns[f"vds_{dip}"][points // 2] = -0.35
     write_table(path, columns)
+    write_table(path.parent / "headroom_low_supply.dat",
+                {"temp-sweep": np.linspace(-40, 125, points), "vds_mp3": np.full(points, -0.42),
+                 "vdsat_mp3": np.full(points, -0.3)})
 
 
 DEVICE_SHARES = {"mp1": 1.0, "mp2": 4.0, "mp3": 2.25, "pair": 25.0, "load": 5.0, "pnp": 29.0,
@@ -168,6 +171,7 @@ def test_devices_post_prints_margins_and_shares(tmp_path):
     assert figures["margin_pair"] == pytest.approx(0.05)
     assert figures["margin_tail"] == pytest.approx(0.2)
     assert figures["margin_mp3"] == pytest.approx(0.2)
+    assert figures["margin_mp3_low_supply"] == pytest.approx(0.12)
     assert figures["vg_min"] == pytest.approx(0.95)
     assert figures["vg_max"] == pytest.approx(1.25)
     for name, share in DEVICE_SHARES.items():
@@ -181,7 +185,8 @@ def test_devices_post_finds_each_dip(tmp_path, dip, group):
     (tmp_path / "noise_devices.txt").write_text((ROOT / "tests/cases/noise_totals_devices.txt").read_text())
     code, figures, error = run_post("devices_post.py", tmp_path)
     assert code == 0, error
-    margins = {name: value for name, value in figures.items() if name.startswith("margin_")}
+    margins = {name: value for name, value in figures.items()
+               if name.startswith("margin_") and not name.endswith("_low_supply")}
     assert len(margins) == 6
     for name, value in margins.items():
         assert value == pytest.approx(0.05 if name == f"margin_{group}" else 0.2), name
@@ -249,3 +254,11 @@ def test_transfer_post_fails_on_shifted_supply_sweep(tmp_path):
     code, figures, error = run_post("transfer_post.py", tmp_path)
     assert code != 0 and not figures
     assert "temperatures differ" in error
+
+
+def test_devices_post_fails_without_low_supply_sweep(tmp_path):
+    write_headroom(tmp_path / "headroom.dat", 34)
+    (tmp_path / "headroom_low_supply.dat").unlink()
+    (tmp_path / "noise_devices.txt").write_text((ROOT / "tests/cases/noise_totals_devices.txt").read_text())
+    code, figures, _ = run_post("devices_post.py", tmp_path)
+    assert code != 0 and not figures
