@@ -10,10 +10,10 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "tools"))
 
-from devices import (LI, MCON, MET1, MET2, MET3, RES_MARGIN, RES_SPACE, VIA1, cuts, label, mos_row, rect,  # noqa: E402
-                     res_high_po, series_links, via)
-from write_core_blocks import (DEGENERATION_UNITS, MIRROR_FINGERS, MIRROR_L, MIRROR_W, R1_UNITS,  # noqa: E402
-                               SEGMENT_L, SEGMENT_W, SOURCE_DRAIN)
+from devices import (LI, MCON, MET1, MET2, MET3, RES_HEAD, RES_MARGIN, RES_SPACE, VIA1, cuts, label, mos_row,  # noqa: E402
+                     rect, res_high_po, series_links, via)
+from write_core_blocks import (DEGENERATION_UNITS, DRAIN_SERIES_UNITS, MIRROR_FINGERS, MIRROR_L,  # noqa: E402
+                               MIRROR_W, R1_UNITS, SEGMENT_L, SEGMENT_W, SOURCE_DRAIN)
 
 PNP_NAME = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_GDS = "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/" + PNP_NAME + ".gds"
@@ -23,8 +23,8 @@ PNP_SIZE = 6.7
 # mirror row, two fingers to an island
 FINGER_W = MIRROR_W / MIRROR_FINGERS
 MIRROR_ORDER = "D" + "ABBA" * (MIRROR_FINGERS // 4) + "D"
-BUSES = ["VA", "SOURCE1", "SOURCE2", "VB"]
-BUS_NETS = {"A": ("SOURCE1", "VA"), "B": ("SOURCE2", "VB")}
+BUSES = ["VA", "DRAIN1", "SOURCE1", "SOURCE2", "DRAIN2", "VB"]
+BUS_NETS = {"A": ("SOURCE1", "DRAIN1"), "B": ("SOURCE2", "DRAIN2")}
 BUS_Y = 2.0
 BUS_PITCH = 1.6
 BUS_HALF = 0.5
@@ -40,6 +40,11 @@ EXIT_Y = 8.6
 EMITTER2_Y = -7.8
 GROUND_Y = -9.0
 ARRAY_GAP = 3.0
+
+# drain strings, one block each side of the centre, the half unit outermost
+DRAIN_SEGMENTS = DRAIN_SERIES_UNITS + 2
+DRAIN_TRACK = 0.5
+DRAIN_EXIT = 1.5
 
 
 def read_pnp(library):
@@ -136,6 +141,44 @@ def draw_resistors(top, row, buses, x, emitter2_x):
     return units
 
 
+def draw_drain_strings(top, buses, center_x, y):
+    pitch = SEGMENT_W + RES_SPACE
+    x = center_x - (2 * DRAIN_SEGMENTS - 1) * pitch / 2
+    units = res_high_po(top, x, y, 2 * DRAIN_SEGMENTS, SEGMENT_W, SEGMENT_L)
+
+    def tie(indices, side):
+        pads = [getattr(units[index], side) for index in indices]
+        x0, x1 = min(pad[0] for pad in pads), max(pad[2] for pad in pads)
+        if side == "top":
+            rect(top, MET1, x0, pads[0][3] - 0.3, x1, pads[0][3])
+        else:
+            rect(top, MET1, x0, pads[0][1], x1, pads[0][1] + 0.3)
+
+    sides = (("DRAIN1", "VA", list(range(DRAIN_SEGMENTS)), -1),
+             ("DRAIN2", "VB", list(range(2 * DRAIN_SEGMENTS - 1, DRAIN_SEGMENTS - 1, -1)), 1))
+    for drain, end, chain, outward in sides:
+        # half unit: two outer units in parallel, then the series units inward
+        tie(chain[:2], "top")
+        tie(chain[:3], "bottom")
+        for step in range(DRAIN_SERIES_UNITS - 1):
+            tie(chain[2 + step:4 + step], "top" if step % 2 == 0 else "bottom")
+
+        # the parallel end up to its amplifier input bus
+        outer = units[chain[0]]
+        via(top, "met1", "met3", outer.x - 0.4, outer.top[3] - 0.8, outer.x + 0.4, outer.top[3])
+        drop(top, outer.x, outer.top[3] - 0.8, buses[end])
+
+        # the drain end back outward in met2, then up to the mirror's drain bus
+        inner = units[chain[-1]].bottom
+        track = (inner[1], inner[1] + 2 * DRAIN_TRACK)
+        via(top, "met1", "met2", inner[0], track[0], inner[2], track[1])
+        x_exit = outer.x + outward * DRAIN_EXIT
+        rect(top, MET2, min(inner[0], x_exit - 0.4), track[0], max(inner[2], x_exit + 0.4), track[1])
+        via(top, "met2", "met3", x_exit - 0.4, track[0], x_exit + 0.4, track[1])
+        drop(top, x_exit, track[0], buses[drain])
+    return units
+
+
 def draw_pnp_array(top, pnp, x, y, buses, ground_from, ground_y):
     centers = [x + PNP_SIZE / 2 + index * PNP_PITCH for index in range(3)]
     rows = [y + PNP_SIZE / 2 + index * PNP_PITCH for index in range(3)]
@@ -204,6 +247,11 @@ def main():
     draw_resistors(top, row, buses, resistor_x, pnp_x + PNP_SIZE / 2)
     print("ptat_core: pnp array, Q1 in the middle")
     draw_pnp_array(top, pnp, pnp_x, pnp_y, buses, resistor_x - SEGMENT_W / 2, RESISTOR_Y + GROUND_Y)
+
+    # drain strings in a row of their own under the arrays, exits clear of them on either side
+    drain_y = pnp_y - ARRAY_GAP - SEGMENT_L / 2 - RES_HEAD - 1.0
+    print(f"ptat_core: drain strings, {DRAIN_SERIES_UNITS} units and a half each")
+    draw_drain_strings(top, buses, (row.box[0] + row.box[2]) / 2, drain_y)
 
     target.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(target)
