@@ -73,7 +73,7 @@ def core():
              f"* drain strings, {DRAIN_SERIES_UNITS} 1/2 units each",
              "* They lift the drains of MP1 and MP2 to VOUT at 125 C, so that at 1.62 V the three",
              "* mirrors sit equally near the edge of saturation and their currents follow the",
-             "* supply together. One unit more or less moves the supply error by about 0.25 K.",
+             "* supply together. One unit more or less moves VOUT's change at 125 C by about 0.25 K.",
              *drain_string("1", "VA"),
              *drain_string("2", "VB"),
              "",
