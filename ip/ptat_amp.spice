@@ -3,10 +3,10 @@
 .subckt ptat_amp VDD VSS ENABLE VA VB VG
 
 * bias leg
-* Quarter copy of the core mirror unit (430/4.5 on 28.7 kOhm), so the bias follows the
+* Quarter copy of the core mirror unit (430/4.9 on 28.7 kOhm), so the bias follows the
 * PTAT current over corners and temperature. Resize it with the mirrors.
-* gm/ID 17 at L 4.5, tt: 0.012 uA/um, 1.25 uA at 27 C; five fingers of 21.5
-XBIASP BIAS VG BIASSOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=107.5 l=4.5 nf=5 ad=18.705 as=18.705 pd=130.74 ps=130.74
+* gm/ID 17 at L 4.9, tt: 0.012 uA/um, 1.25 uA at 27 C; five fingers of 21.5
+XBIASP BIAS VG BIASSOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=107.5 l=4.9 nf=5 ad=18.705 as=18.705 pd=130.74 ps=130.74
 XRBIAS1 VDD BIASTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XRBIAS2 BIASTAP1 BIASTAP2 VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XRBIAS3 BIASTAP2 BIASTAP3 VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
