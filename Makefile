@@ -66,7 +66,7 @@ CROSSINGS := ff_low_supply tt_passives_high tt_passives_low ff_passives_high ss_
   sf_low_supply_passives_high sf_low_supply_passives_low sf_high_supply_passives_high sf_high_supply_passives_low \
   fs_low_supply_passives_high fs_low_supply_passives_low fs_high_supply_passives_high fs_high_supply_passives_low
 CROSSING_BENCHES := transfer loop startup
-SKEWED_BENCHES := ripple psrr linestep enable_ramp
+SKEWED_BENCHES := ripple psrr linestep enable enable_ramp
 crossings: build/requirements.stamp layout
 	@rm -rf build/crossings build/crossings.txt
 	@mkdir -p build/crossings

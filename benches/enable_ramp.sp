@@ -16,6 +16,6 @@ set wr_vecnames
 option numdgt=9
 
 tran 100n 2.4m 0 200n
-wrdata enable_ramp.dat v(vout) v(en) v(xdut.enable)
+wrdata enable_ramp.dat v(vout) v(en) v(vdd) v(xdut.enable)
 .endc
 .end

@@ -6,14 +6,14 @@ gotempsense loop gain, double injection at the amplifier output
 * cannot separate, and at 10 Ohm it swamps the reading below about 100 Hz.
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
-venable enable 0 {vdd}
-renable enable en 1k
+venable enable_source 0 {vdd}
+renable enable_source en 1k
 
 * the four blocks as the top cell joins them, VG split at the amplifier output
 xcore vdd 0 vg va vb ptat_core
-xamp vdd 0 enable va vb vgamp ptat_amp
-xstart vdd 0 en vg enable ptat_startup
-xout vdd 0 vg vout ptat_output
+xamp vdd 0 enable disable va vb vgamp ptat_amp
+xstart vdd 0 en vg enable disable ptat_startup
+xout vdd 0 vg vout disable ptat_output
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * injection: series voltage from the amplifier side to VG, shunt current into VG

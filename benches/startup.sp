@@ -3,24 +3,24 @@ gotempsense start-up, re-enable, long-disabled start and loop step
 * first copy: supply and enable ramp together, EN low 80 to 130 us, 50 nA step into VB at 200 us
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 10
-venable enable 0 pwl(0 0 10u {vdd} 80u {vdd} 80.1u 0 130u 0 130.1u {vdd})
-renable enable en 1k
+venable enable_source 0 pwl(0 0 10u {vdd} 80u {vdd} 80.1u 0 130u 0 130.1u {vdd})
+renable enable_source en 1k
 xcore vdd 0 vg va vb ptat_core
-xamp vdd 0 enable va vb vg ptat_amp
-xstart vdd 0 en vg enable ptat_startup
-xout vdd 0 vg vout ptat_output
+xamp vdd 0 enable disable va vb vg ptat_amp
+xstart vdd 0 en vg enable disable ptat_startup
+xout vdd 0 vg vout disable ptat_output
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 istep 0 vb pwl(0 0 200u 0 200.1u 50n)
 
 * second copy: supply up and EN low since long before, EN rises at 20 us
 vsupply2 supply2 0 {vdd}
 rsupply2 supply2 vdd2 10
-venable2 enable2 0 pwl(0 0 20u 0 20.1u {vdd})
-renable2 enable2 en2 1k
+venable2 enable_source2 0 pwl(0 0 20u 0 20.1u {vdd})
+renable2 enable_source2 en2 1k
 xcore2 vdd2 0 vg2 va2 vb2 ptat_core
-xamp2 vdd2 0 enable2 va2 vb2 vg2 ptat_amp
-xstart2 vdd2 0 en2 vg2 enable2 ptat_startup
-xout2 vdd2 0 vg2 vout2 ptat_output
+xamp2 vdd2 0 enable2 disable2 va2 vb2 vg2 ptat_amp
+xstart2 vdd2 0 en2 vg2 enable2 disable2 ptat_startup
+xout2 vdd2 0 vg2 vout2 disable2 ptat_output
 xload2 vout2 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 .control

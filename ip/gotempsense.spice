@@ -2,7 +2,7 @@
 
 .subckt gotempsense VDD VSS EN VOUT
 XCORE VDD VSS VG VA VB ptat_core
-XAMP VDD VSS ENABLE VA VB VG ptat_amp
-XSTART VDD VSS EN VG ENABLE ptat_startup
-XOUT VDD VSS VG VOUT ptat_output
+XAMP VDD VSS ENABLE DISABLE VA VB VG ptat_amp
+XSTART VDD VSS EN VG ENABLE DISABLE ptat_startup
+XOUT VDD VSS VG VOUT DISABLE ptat_output
 .ends gotempsense

@@ -1,6 +1,6 @@
 * ptat_amp
 
-.subckt ptat_amp VDD VSS ENABLE VA VB VG
+.subckt ptat_amp VDD VSS ENABLE DISABLE VA VB VG
 
 * bias leg
 * Quarter copy of the core mirror unit (430/4.9 on 28.7 kOhm), so the bias follows the
@@ -23,6 +23,15 @@ XRBIAS13 BIASTAP12 BIASTAP13 VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XRBIAS14 BIASTAP13 BIASTAP14 VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XRBIAS15 BIASTAP14 BIASTAP15 VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XRBIAS16 BIASTAP15 BIASSOURCE VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
+* floor current while enabled, a quarter of the leg's current at ff, 125 C: with the bias leg
+* slaved to VG, the undershoot that follows the start (VG near VDD) took the tail current to
+* nearly zero, and the first stage then needed 20 us to slew XDRIVE's gate back (ff start-up
+* 45 to 50 us). At L 40 it cost 4 dB of gain margin at ff, 125 C (step overshoot 19.5 %).
+* four in series, L 80 in all, for a small current from a gate at VSS
+XBIASFLOOR1 BIAS DISABLE FLOORTAP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBIASFLOOR2 FLOORTAP1 DISABLE FLOORTAP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBIASFLOOR3 FLOORTAP2 DISABLE FLOORTAP3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBIASFLOOR4 FLOORTAP3 DISABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gm/ID 16 at L 8, tt: 0.16 uA/um; one diffusion, shared source
 XBIASN1 BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=1.16 pd=16.58 ps=8.29
 XBIASN2 VBP BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=1.16 pd=16.58 ps=8.29
@@ -37,7 +46,9 @@ XVBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58
 * The filter capacitor returns to VDD: the tail and XSOURCE are pfets, so their gates must
 * follow the supply at ripple frequencies. Returned to VSS, both saw the whole ripple across
 * gate and source.
-* 1 MOhm with 0.8 pF here and the gates it drives: corner near 60 kHz
+* 1 MOhm with 8 pF: corner near 20 kHz. With 0.8 pF the tail current followed the bias
+* leg down when a falling supply step lifted VG, and the amplifier, left with too little
+* tail current to slew, took 48 us to recover at ss.
 XRFILTER1 VBP FILTERTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER2 FILTERTAP1 FILTERTAP2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER3 FILTERTAP2 FILTERTAP3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -48,7 +59,15 @@ XRFILTER7 FILTERTAP6 FILTERTAP7 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER8 FILTERTAP7 FILTERTAP8 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER9 FILTERTAP8 FILTERTAP9 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER10 FILTERTAP9 VBPFILTER VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XFILTERCAP VDD VBPFILTER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ten fingers of 10/10
+XFILTERCAP VDD VBPFILTER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as=14.5 pd=112.9 ps=112.9
+* XFILTERHOLD shorts the filter resistor while EN is low and until HOLD rises, so the tail
+* and XSOURCE follow the bias leg at start-up; the 8 us filter alone took the ss start-up from
+* 28 to 45-55 us. Its gate is the buffered delay HOLD, not the RC ramp itself: VBP sits only
+* 0.72 V below VDD at ss, -40 C, and a switch gated by the ramp let go 10 us after enable.
+* switch, lvt so that it passes VBP, VDD less one VSG, with 0.35 V of overdrive at ss, -40 C;
+* minimum width, for the least charge onto the filter when it opens
+XFILTERHOLD VBP HOLD VBPFILTER VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
 * One resistor unit under the tail makes the tail current grow slower than the
@@ -98,20 +117,26 @@ XRNULL5 NULLTAP4 MILLER VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XMILLER MILLER VG sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5
 
 * well filter
-* 200 kOhm with 5 pF and the pair's own 22 pF: about 6 us, so ripple from 100 kHz up
-* reaches VA and VB at least 11 dB down
-XRWELL1 VDD WELLTAP VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRWELL2 WELLTAP WELL VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* 100 kOhm with 5 pF and the pair's own 22 pF: about 3 us, so ripple from 1 MHz up
+* reaches VA and VB at least 25 dB down. With 200 kOhm the well took 30 us to follow a
+* 0.36 V supply step, and its body effect on the pair held VOUT off by up to 45 mV meanwhile.
+XRWELL VDD WELL VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XWELLCAP VSS WELL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=16 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * well hold after enable
-* XWELLHOLD ties WELL to VDD while EN is low and for about 15 us after ENABLE rises, the
-* delay of WELLGATE. Without it the pair's source junction dragged the well up during the
+* XWELLHOLD ties WELL to VDD while EN is low and after ENABLE rises until HOLD rises. Without it the pair's source junction dragged the well up during the
 * supply ramp, VA and VB kicked it 0.4 V above VDD at enable, and its 6 us recovery
 * reached VB through the gate-to-well capacitance (ss start-up 22 to 40 us).
-* switch, lvt so that it is still on when WELLGATE lags by 0.5 V at ss, -40 C
-XWELLHOLD WELL WELLGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 1 MOhm with 16 pF
+* switch, lvt for a low on-resistance at ss, -40 C; small, since the charge it leaves on WELL
+* when it opens disturbs VOUT (w 10: 0.4 mV at release)
+XWELLHOLD WELL HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 MOhm with 32 pF (twelve fingers of 20/16), about 64 us, so HOLD rises 25 to 40 us after
+* ENABLE, once the loop has settled. The capacitor is a
+* pfet with its well on VSS, in accumulation from 0 V up: an nfet capacitor holds little
+* charge below its threshold, and the ramp crossed the inverter 8 us after ENABLE at ss, -40 C. At 1 MOhm the filter hold let
+* go while VBP was still 50 mV from final, and the 8 us filter then held VOUT 3 mV off until
+* 45 us at ss, 125 C; at 16 pF it let go in the undershoot that follows the start at ff
+* (ff start-up 34 to 38 us against 21 to 27 us).
 XRDELAY1 ENABLE DELAYTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY2 DELAYTAP1 DELAYTAP2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY3 DELAYTAP2 DELAYTAP3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -121,8 +146,27 @@ XRDELAY6 DELAYTAP5 DELAYTAP6 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY7 DELAYTAP6 DELAYTAP7 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY8 DELAYTAP7 DELAYTAP8 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY9 DELAYTAP8 DELAYTAP9 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRDELAY10 DELAYTAP9 WELLGATE VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XDELAYCAP VSS WELLGATE VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=16 nf=6 ad=17.4 as=20.3 pd=121.74 ps=142.03
+XRDELAY10 DELAYTAP9 DELAYTAP10 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY11 DELAYTAP10 DELAYTAP11 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY12 DELAYTAP11 DELAYTAP12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY13 DELAYTAP12 DELAYTAP13 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY14 DELAYTAP13 DELAYTAP14 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY15 DELAYTAP14 DELAYTAP15 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY16 DELAYTAP15 DELAYTAP16 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY17 DELAYTAP16 DELAYTAP17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY18 DELAYTAP17 DELAYTAP18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY19 DELAYTAP18 DELAYTAP19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRDELAY20 DELAYTAP19 WELLGATE VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XDELAYCAP VSS WELLGATE VSS VSS sky130_fd_pr__pfet_01v8 w=240 l=16 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+* XDELAYRESET empties the delay while EN is low. Without it, 50 us off left the ramp a third
+* of the way up, HOLD rose 8 us after re-enable, and the re-enabled start took 33 us at ss, 125 C.
+XDELAYRESET WELLGATE DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two inverters square the ramp into HOLD, which rises as WELLGATE crosses about half the
+* supply; the first is long, to keep its crowbar current during the slow ramp near 1 uA
+XHOLDP1 HOLDB WELLGATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHOLDN1 HOLDB WELLGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XHOLDP2 HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHOLDN2 HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * power-down
 * XPRESET holds MILLER at VDD while EN is low, so Cc rests near the charge it carries

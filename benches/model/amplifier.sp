@@ -2,7 +2,7 @@
 * The servo sets VB from VG with unity gain, so the input offset VA - VB at the target
 * equals V(amp_g) - V(amp_target) to within one part in the amplifier's gain.
 vsupply vdd 0 {vdd}
-xamp vdd 0 vdd amp_a amp_b amp_g ptat_amp
+xamp vdd 0 vdd 0 amp_a amp_b amp_g ptat_amp
 bcommon amp_a 0 v = pwl(temper, $common_table)
 btarget amp_target 0 v = pwl(temper, $gate_table)
 bservo amp_b 0 v = v(amp_a) - (v(amp_g) - v(amp_target))

@@ -4,7 +4,7 @@ vgate vg 0 dc {vdd - 0.6} ac 1
 vcore vdd core_supply 0
 xcore core_supply 0 vg va vb ptat_core
 voutput vdd output_supply 0
-xoutput output_supply 0 vg vout ptat_output
+xoutput output_supply 0 vg vout 0 ptat_output
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * test currents into both emitter nodes and the output, zero while the mirrors run

@@ -2,11 +2,11 @@
 vsupply vdd 0 {vdd}
 vgate vg 0 dc $gate_running ac 1
 xcore vdd 0 vg va vb ptat_core
-xoutput vdd 0 vg vout ptat_output
+xoutput vdd 0 vg vout 0 ptat_output
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * amplifier alone for its input noise, in a servo at the running point
-xamp vdd 0 vdd amp_a amp_b amp_g ptat_amp
+xamp vdd 0 vdd 0 amp_a amp_b amp_g ptat_amp
 vamplifier amp_a 0 dc $common_running ac 1
 bservo amp_b 0 v = $common_running - (v(amp_g) - $gate_running)
 
