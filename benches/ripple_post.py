@@ -12,10 +12,13 @@ US = 1e-6
 QUIET = (2 * US, 10 * US)
 SHIFTED = (80 * US, 130 * US)
 
+# span of each half of the drift, whole periods at every ripple frequency the bench runs
+DRIFT_SPAN = 20 * US
+
 
 def figures(run):
     table = measure.read_table(run / "ripple.dat", ["time", "v(vout)", "v(vdd)"])
-    return measure.ripple_figures(table["time"], table["v(vout)"], QUIET, SHIFTED)
+    return measure.ripple_figures(table["time"], table["v(vout)"], QUIET, SHIFTED, DRIFT_SPAN)
 
 
 if __name__ == "__main__":

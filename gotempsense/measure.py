@@ -307,11 +307,13 @@ def window_mean(time, value, start, stop):
     return float(area / (stop - start))
 
 
-def ripple_figures(time, vout, quiet, shifted, quiet_tolerance=0.1e-3):
+def ripple_figures(time, vout, quiet, shifted, drift_span, quiet_tolerance=0.1e-3):
     """Shift of VOUT's mean under ripple (K at 3.00 mV/K) and its peak-to-peak ripple (mV).
 
     quiet and shifted are (start, stop) windows before and after the ripple starts. VOUT must
-    hold within quiet_tolerance over the quiet window, or the reference is not settled.
+    hold within quiet_tolerance over the quiet window, or the reference is not settled. The
+    drift compares the means over the first and the last drift_span of the shifted window,
+    which must hold a whole number of ripple periods.
     """
     time = np.asarray(time, dtype=float)
     vout = np.asarray(vout, dtype=float)
@@ -323,8 +325,10 @@ def ripple_figures(time, vout, quiet, shifted, quiet_tolerance=0.1e-3):
     reference = window_mean(time, vout, *quiet)
     mean = window_mean(time, vout, *shifted)
     after = (time >= shifted[0]) & (time <= shifted[1])
-    middle = 0.5 * (shifted[0] + shifted[1])
-    drift = window_mean(time, vout, middle, shifted[1]) - window_mean(time, vout, shifted[0], middle)
+    if not 0 < drift_span <= 0.5 * (shifted[1] - shifted[0]):
+        raise MeasureError("ripple: the drift span must fit twice in the shifted window")
+    drift = (window_mean(time, vout, shifted[1] - drift_span, shifted[1])
+             - window_mean(time, vout, shifted[0], shifted[0] + drift_span))
     return {
         "shift": (mean - reference) / SLOPE_TARGET,
         "ripple": float(np.ptp(vout[after])) * 1e3,

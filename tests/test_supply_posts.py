@@ -18,14 +18,24 @@ def ripple_record(shift, amplitude=1e-3, frequency=1e6, quiet_drift=0.0):
     return {"time": time, "v(vout)": vout, "v(vdd)": 1.8 + 0.05 * on * np.sin(2 * math.pi * frequency * time)}
 
 
-@pytest.mark.parametrize("shift", [-0.3e-3, 0.6e-3])
-def test_ripple_post_reads_shift_and_its_sign(tmp_path, shift):
-    write_table(tmp_path / "ripple.dat", ripple_record(shift))
+@pytest.mark.parametrize("shift, frequency", [(-0.3e-3, 1e6), (0.6e-3, 1e6), (0.6e-3, 1e5)])
+def test_ripple_post_reads_shift_and_its_sign(tmp_path, shift, frequency):
+    write_table(tmp_path / "ripple.dat", ripple_record(shift, frequency=frequency))
     code, figures, error = run_post("ripple_post.py", tmp_path)
     assert code == 0, error
     assert figures["shift"] == pytest.approx(shift / 3e-3, abs=1e-3)
     assert figures["ripple"] == pytest.approx(2.0, rel=1e-3)
     assert figures["shift_drift"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_ripple_post_reads_a_drifting_mean(tmp_path):
+    record = ripple_record(0.0, frequency=1e5)
+    record["v(vout)"] = record["v(vout)"] + np.where(record["time"] >= 80 * US, 0.3e-3 * (record["time"] - 80 * US) / (50 * US), 0.0)
+    write_table(tmp_path / "ripple.dat", record)
+    code, figures, error = run_post("ripple_post.py", tmp_path)
+    assert code == 0, error
+    # the two 20 us windows sit 30 us apart on a 0.3 mV in 50 us ramp: 0.18 mV, 0.06 K
+    assert figures["shift_drift"] == pytest.approx(0.06, abs=2e-3)
 
 
 def test_ripple_post_fails_when_not_settled_before_ripple(tmp_path):
