@@ -60,6 +60,7 @@ SHORT_HEAD = 0.33
 RES_HEAD = 2.08
 RES_SPACE = 0.48
 RPM_ENCLOSURE = 0.29
+RPM_WIDTH = 1.27
 RES_PSDM = 0.485
 RES_MARGIN = RPM_ENCLOSURE + RES_PSDM
 
@@ -281,9 +282,9 @@ def res_high_po(cell, x, y, count, width=0.69, length=6.5, space=RES_SPACE):
     left = x - width / 2 - RPM_ENCLOSURE
     right = x + (count - 1) * pitch + width / 2 + RPM_ENCLOSURE
     # widen a lone narrow unit's rpm to its minimum width
-    if right - left < 1.27:
+    if right - left < RPM_WIDTH:
         middle = (left + right) / 2
-        left, right = middle - 0.635, middle + 0.635
+        left, right = middle - RPM_WIDTH / 2, middle + RPM_WIDTH / 2
     rect(cell, RPM, left, y - half - 0.2, right, y + half + 0.2)
     rect(cell, PSDM, left - RES_PSDM, y - half - 0.775, right + RES_PSDM, y + half + 0.775)
     return units
