@@ -6,10 +6,11 @@ import sys
 import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from devices import (MCON, MET1, MET2, MET3, MET4, NWELL, RES_SPACE, RPM_ENCLOSURE, SOURCE_DRAIN,  # noqa: E402
-                     TAP_WIDTH, WELL_ENCLOSURE, label, mim, mos_island, rect, res_string, tap, via)
+from devices import (MCON, MET1, MET2, MET3, MET4, MIM_PLATE, NWELL, RES_HEAD, RES_SPACE, RPM_ENCLOSURE,  # noqa: E402
+                     RPM_WIDTH, SOURCE_DRAIN, TAP_WIDTH, WELL_ENCLOSURE, label, mim, mos_island, rect, res_string, tap,
+                     via)
 
-# input pair, per device (pfet_01v8_lvt, wells on VDD)
+# input pair, per device (pfet_01v8_lvt, wells on WELL)
 PAIR_WIDTH = 1536.0
 PAIR_LENGTH = 4.0
 PAIR_FINGERS = 64
@@ -29,10 +30,13 @@ SOURCE_WIDTH = 80.0
 SOURCE_LENGTH = 4.0
 SOURCE_FINGERS = 4
 
-# bias leg, tail and filter capacitor
+# bias leg, floor, tail and filter capacitor
 BIASP_WIDTH = 107.5
-BIASP_LENGTH = 4.5
+BIASP_LENGTH = 4.9
 BIASP_FINGERS = 5
+FLOOR_WIDTH = 0.42
+FLOOR_LENGTH = 20.0
+FLOOR_FINGERS = 4
 BIASN_WIDTH = 8.0
 BIASN_LENGTH = 8.0
 VBP_WIDTH = 20.0
@@ -40,8 +44,27 @@ VBP_LENGTH = 4.0
 TAIL_WIDTH = 40.0
 TAIL_LENGTH = 4.0
 TAIL_FINGERS = 2
-FILTER_CAP_WIDTH = 10.0
+FILTER_CAP_WIDTH = 100.0
 FILTER_CAP_LENGTH = 10.0
+FILTER_CAP_FINGERS = 10
+FILTER_HOLD_WIDTH = 1.0
+FILTER_HOLD_LENGTH = 0.5
+
+# well filter capacitor, well hold switch, its delay capacitor and reset
+WELL_CAP_WIDTH = 40.0
+WELL_CAP_LENGTH = 16.0
+WELL_CAP_FINGERS = 2
+WELL_HOLD_WIDTH = 2.0
+WELL_HOLD_LENGTH = 0.5
+DELAY_CAP_WIDTH = 240.0
+DELAY_CAP_LENGTH = 16.0
+DELAY_CAP_FINGERS = 12
+DELAY_RESET_WIDTH = 1.0
+DELAY_RESET_LENGTH = 0.5
+
+# hold inverters, pfet and nfet widths and length of each
+HOLD_FIRST = (0.5, 0.5, 4.0)
+HOLD_SECOND = (1.0, 0.5, 0.5)
 
 # power-down switches
 SWITCHP_WIDTH = 1.0
@@ -56,6 +79,8 @@ BIAS_RESISTOR = (16, 0.35, 6.3)
 FILTER_RESISTOR = (10, 0.35, 100.0)
 TAIL_RESISTOR = (1, 0.69, 6.5)
 NULL_RESISTOR = (5, 0.35, 28.0)
+WELL_RESISTOR = (1, 0.35, 100.0)
+DELAY_RESISTOR = (20, 0.35, 100.0)
 
 # Miller capacitor, cap_mim_m3_1
 MILLER_SIDE = 49.5
@@ -72,12 +97,12 @@ STRING_GAP = 1.5
 MIM_GAP = 2.0
 
 # nets that leave their row, in riser order, VG next to the capacitor's bottom plate
-SPINE = ["VG", "MILLER", "NULLSTART", "FOOT", "VBPFILTER", "VBP", "BIAS", "ENABLE", "VSS", "VDD", "TAIL",
-         "DIODE", "STAGE1"]
+SPINE = ["STAGE1", "DIODE", "TAIL", "WELL", "VDD", "VSS", "DISABLE", "HOLD", "HOLDB", "WELLGATE", "ENABLE",
+         "BIASSOURCE", "BIAS", "VBP", "VBPFILTER", "FOOT", "NULLSTART", "MILLER", "VG"]
 
 # nets joining the two pair rows beyond their right end
-PAIR_SPINE = ["VDD", "TAIL", "DIODE", "STAGE1", "VA", "VB"]
-PORTS = ["VDD", "VSS", "ENABLE", "VA", "VB", "VG"]
+PAIR_SPINE = ["WELL", "TAIL", "DIODE", "STAGE1", "VA", "VB"]
+PORTS = ["VDD", "VSS", "ENABLE", "DISABLE", "VA", "VB", "VG"]
 
 
 # A band of devices between two tap strips, with met2 buses below for the sources and drains and
@@ -99,6 +124,11 @@ class Row:
         self.links = []
         self.cursor = x0 + 1.6
 
+    # height from the lowest bus to the highest, to place a row by its top
+    @staticmethod
+    def span(bottom, top, height):
+        return (len(bottom) + len(top)) * BUS_PITCH + 0.5 + 2 * TAP_WIDTH + 0.6 + height + 1.0 + 0.7
+
     # lowest and highest edge of the buses on one side
     def band(self, side):
         return (self.y0, self.tap_bottom - 0.5) if side == "down" else (self.base, self.y1)
@@ -114,7 +144,7 @@ class Row:
         via(self.cell, "met1", "met2", x - pad, bus - 0.175, x + pad, bus + 0.175)
         self.links.append((side, net, x))
 
-    # one diffusion with a finger per gate net, strips naming each source or drain stripe's net
+    # one diffusion with a finger per gate net, strips naming each source or drain stripe's net or None
     def mos(self, width, length, strips, gates, lvt=False, source_drain=SOURCE_DRAIN):
         if len(strips) != len(gates) + 1:
             raise SystemExit(f"ptat_amp: {len(gates)} gates need {len(gates) + 1} strips in row {self.name}")
@@ -122,7 +152,8 @@ class Row:
                             source_drain=source_drain)
         top = self.y_diff + width
         for (left, right), net in zip(island.source_drain, strips):
-            self.connect("down", (left + right) / 2, top, net, source_drain)
+            if net:
+                self.connect("down", (left + right) / 2, top, net, source_drain)
         for (left, right), net in zip(island.gates, gates):
             self.connect("up", (left + right) / 2, top + 0.32, net)
         self.cursor = island.x1 + DEVICE_GAP
@@ -178,6 +209,25 @@ def interdigitated(row, order, width, length, drains, gates, common, lvt=False):
     row.mos(width, length, strips + [common], fingers + [common], lvt)
 
 
+# res_high_po strings side by side from x, standing on y, both ends on the buses of one side of row
+def stand(cell, row, side, x, y, strings):
+    for (count, width, length), nets in strings:
+        # a lone narrow unit's rpm is widened on both sides
+        widen = max(0.0, (RPM_WIDTH - width) / 2 - RPM_ENCLOSURE) if count == 1 else 0.0
+        x += widen + RPM_ENCLOSURE + width / 2
+        start, end = res_string(cell, x, y, count, width, length)
+        row.connect(side, *start, nets[0])
+        if count % 2 == 0:
+            row.connect(side, *end, nets[1])
+        else:
+            # bring the last unit's upper head down beside the string
+            jog = end[0] + width / 2 + 0.45
+            rect(cell, MET1, end[0] - 0.17, end[1] - 0.17, jog + 0.17, end[1] + 0.17)
+            row.connect(side, jog, end[1], nets[1])
+        x += (count - 1) * (width + RES_SPACE) + width / 2 + RPM_ENCLOSURE + widen + STRING_GAP
+    return x
+
+
 def alternate(first, second, fingers):
     return [first if index % 2 == 0 else second for index in range(fingers + 1)]
 
@@ -186,43 +236,46 @@ def main(path):
     library = gdstk.Library("ptat_amp")
     cell = library.new_cell("ptat_amp")
 
-    # load mirror and second-stage driver
+    # load mirror, second-stage driver, delay reset and the hold inverters' nfets
     print("ptat_amp: nfet rows")
     load = (LOAD_WIDTH / LOAD_FINGERS, LOAD_LENGTH, {"A": "DIODE", "B": "STAGE1"}, {"A": "DIODE", "B": "DIODE"}, "VSS")
-    first = Row(cell, "load_first", 0, 0, ["VSS", "DIODE", "STAGE1", "VG", "FOOT"], ["DIODE", "STAGE1", "VSS"],
+    first = Row(cell, "load_first", 0, 0, ["VSS", "DIODE", "STAGE1", "VG", "FOOT", "WELLGATE", "HOLDB", "HOLD"],
+                ["DIODE", "STAGE1", "VSS", "DISABLE", "WELLGATE", "HOLDB"],
                 max(LOAD_WIDTH / LOAD_FINGERS, DRIVE_WIDTH / DRIVE_FINGERS), "n", "VSS")
     interdigitated(first, interleave(LOAD_FINGERS, LOAD_ROWS, 0), *load)
     first.mos(DRIVE_WIDTH / DRIVE_FINGERS, DRIVE_LENGTH, alternate("FOOT", "VG", DRIVE_FINGERS),
               ["STAGE1"] * DRIVE_FINGERS)
+    first.mos(DELAY_RESET_WIDTH, DELAY_RESET_LENGTH, ["WELLGATE", "VSS"], ["DISABLE"])
+    first.mos(HOLD_FIRST[1], HOLD_FIRST[2], ["HOLDB", "VSS"], ["WELLGATE"])
+    first.mos(HOLD_SECOND[1], HOLD_SECOND[2], ["HOLD", "VSS"], ["HOLDB"])
     first.close_well()
 
     second = Row(cell, "load_second", 0, first.y1 + ROW_GAP,
                  ["VSS", "DIODE", "STAGE1", "BIAS", "VBP", "NULLSTART", "FOOT"],
-                 ["DIODE", "VSS", "BIAS", "VBPFILTER", "ENABLE"],
-                 max(LOAD_WIDTH / LOAD_FINGERS, FILTER_CAP_WIDTH), "n", "VSS")
+                 ["DIODE", "VSS", "BIAS", "ENABLE", "WELL"],
+                 max(LOAD_WIDTH / LOAD_FINGERS, WELL_CAP_WIDTH / WELL_CAP_FINGERS), "n", "VSS")
     interdigitated(second, interleave(LOAD_FINGERS, LOAD_ROWS, 1), *load)
     second.mos(BIASN_WIDTH, BIASN_LENGTH, ["BIAS", "VSS", "VBP"], ["BIAS", "BIAS"])
-    second.mos(FILTER_CAP_WIDTH, FILTER_CAP_LENGTH, ["VSS", "VSS"], ["VBPFILTER"])
     second.mos(NULL_SWITCH_WIDTH, NULL_SWITCH_LENGTH, ["STAGE1", "NULLSTART"], ["ENABLE"], source_drain=0.45)
     second.mos(ENABLEN_WIDTH, ENABLEN_LENGTH, ["FOOT", "VSS"], ["ENABLE"])
+    second.mos(WELL_CAP_WIDTH / WELL_CAP_FINGERS, WELL_CAP_LENGTH, ["VSS"] * (WELL_CAP_FINGERS + 1),
+               ["WELL"] * WELL_CAP_FINGERS)
     second.close_well()
-    rows = [first, second]
 
     # risers right of the nfet rows, under the input pair
     spine = max(first.cursor, second.cursor) + 1.0
     risers = {net: spine + index * RISER_PITCH for index, net in enumerate(SPINE)}
+    right_x0 = max(risers.values()) + RISER_WIDTH / 2 + 1.0
 
     # Slot the bias row's bus bands between those of the nfet rows, since buses from both sides end
     # on the same risers.
     print("ptat_amp: bias row")
-    bottom = ["VDD", "BIAS", "BIASSOURCE", "VBP", "TAIL", "TAILSOURCE", "VG", "MILLER", "NULLSTART", "VBPFILTER"]
-    bias = Row(cell, "bias", max(risers.values()) + RISER_WIDTH / 2 + 1.0,
-               first.band("up")[0] - BAND_GAP - len(bottom) * BUS_PITCH, bottom, ["VG", "VBP", "VBPFILTER", "ENABLE"],
+    bottom = ["VDD", "BIAS", "BIASSOURCE", "VBP", "TAIL", "TAILSOURCE", "VG", "MILLER", "VBPFILTER", "WELL",
+              "ENABLE", "WELLGATE"]
+    top = ["VG", "VBP", "VBPFILTER", "ENABLE", "VDD", "BIASSOURCE", "NULLSTART", "MILLER"]
+    bias = Row(cell, "bias", right_x0, first.band("up")[0] - BAND_GAP - len(bottom) * BUS_PITCH, bottom, top,
                BIASP_WIDTH / BIASP_FINGERS, "p", "VDD", well=True)
-    bands = [first.band("down"), bias.band("down"), first.band("up"), second.band("down"), bias.band("up"),
-             second.band("up")]
-    if any(lower[1] + BAND_GAP > upper[0] for lower, upper in zip(bands, bands[1:])):
-        raise SystemExit("ptat_amp: the bias row's buses meet those of the nfet rows on the spine")
+    bias.mos(SWITCHP_WIDTH, SWITCHP_LENGTH, ["VG", "VDD", "MILLER"], ["ENABLE", "ENABLE"])
     bias.mos(BIASP_WIDTH / BIASP_FINGERS, BIASP_LENGTH, alternate("BIASSOURCE", "BIAS", BIASP_FINGERS),
              ["VG"] * BIASP_FINGERS, lvt=True)
     bias.mos(VBP_WIDTH, VBP_LENGTH, ["VDD", "VBP"], ["VBP"], lvt=True)
@@ -230,67 +283,109 @@ def main(path):
              ["VBPFILTER"] * TAIL_FINGERS, lvt=True)
     bias.mos(SOURCE_WIDTH / SOURCE_FINGERS, SOURCE_LENGTH, alternate("VDD", "VG", SOURCE_FINGERS),
              ["VBPFILTER"] * SOURCE_FINGERS, lvt=True)
-    bias.mos(SWITCHP_WIDTH, SWITCHP_LENGTH, ["VG", "VDD", "MILLER"], ["ENABLE", "ENABLE"])
     bias.close_well()
-    rows.append(bias)
 
-    # resistor strings standing in a column right of the bias row, both ends down on its lower buses
-    print("ptat_amp: resistor column")
-    x = bias.cursor
-    y = bias.band("down")[0] - 0.5
-    for (count, width, length), nets in ((BIAS_RESISTOR, ("VDD", "BIASSOURCE")),
-                                         (FILTER_RESISTOR, ("VBP", "VBPFILTER")),
-                                         (NULL_RESISTOR, ("NULLSTART", "MILLER")),
-                                         (TAIL_RESISTOR, ("TAILSOURCE", "VDD"))):
-        x += RPM_ENCLOSURE + width / 2
-        start, end = res_string(cell, x, y, count, width, length)
-        bias.connect("down", *start, nets[0])
-        if count % 2 == 0:
-            bias.connect("down", *end, nets[1])
-        else:
-            # bring the last unit's upper head down beside the string
-            jog = end[0] + width / 2 + 0.45
-            rect(cell, MET1, end[0] - 0.17, end[1] - 0.17, jog + 0.17, end[1] + 0.17)
-            bias.connect("down", jog, end[1], nets[1])
-        x += (count - 1) * (width + RES_SPACE) + width / 2 + RPM_ENCLOSURE + STRING_GAP
+    # Hang the filter capacitor under the bias row, its buses below those of the first nfet row and
+    # its top clear of the resistor heads that stand on the bias row's lower buses.
+    print("ptat_amp: filter capacitor row")
+    string_base = bias.band("down")[0] - 0.5
+    buses = (["VDD"], ["VBPFILTER"])
+    finger = FILTER_CAP_WIDTH / FILTER_CAP_FINGERS
+    filter_y0 = first.band("down")[0] - BAND_GAP - len(buses[0]) * BUS_PITCH
+    if filter_y0 + Row.span(*buses, finger) > string_base - RES_HEAD - 1.0:
+        raise SystemExit("ptat_amp: the filter capacitor row reaches the resistor heads")
+    capacitors = Row(cell, "filter", right_x0, filter_y0, *buses, finger, "p", "VDD", well=True)
+    capacitors.mos(finger, FILTER_CAP_LENGTH, ["VDD"] * (FILTER_CAP_FINGERS + 1),
+                   ["VBPFILTER"] * FILTER_CAP_FINGERS, lvt=True)
+    capacitors.close_well()
 
-    # input pair above, each row in its own well on VDD
+    # delay capacitor under the nfet rows, a pfet in accumulation in an n-well of its own on VSS
+    print("ptat_amp: delay capacitor row")
+    buses = (["VSS"], ["WELLGATE"])
+    finger = DELAY_CAP_WIDTH / DELAY_CAP_FINGERS
+    delay_y1 = capacitors.band("down")[0] - BAND_GAP
+    delay = Row(cell, "delay", 0, delay_y1 - Row.span(*buses, finger), *buses, finger, "p", "VSS", well=True)
+    delay.mos(finger, DELAY_CAP_LENGTH, ["VSS"] * (DELAY_CAP_FINGERS + 1), ["WELLGATE"] * DELAY_CAP_FINGERS)
+    delay.close_well()
+
+    # bias floor, hold switches and the hold inverters' pfets under the filter capacitor, their buses
+    # between the delay row's
+    print("ptat_amp: hold row")
+    bottom = ["VDD", "BIAS", "VBP", "VBPFILTER", "WELL", "HOLDB", "HOLD"]
+    top = ["DISABLE", "HOLD", "WELLGATE", "HOLDB"]
+    hold_y1 = delay.band("up")[0] - BAND_GAP
+    hold = Row(cell, "hold", right_x0, hold_y1 - Row.span(bottom, top, WELL_HOLD_WIDTH), bottom, top,
+               WELL_HOLD_WIDTH, "p", "VDD", well=True)
+    # four gates in series on one diffusion, the taps between them left floating
+    hold.mos(FLOOR_WIDTH, FLOOR_LENGTH, ["BIAS"] + [None] * (FLOOR_FINGERS - 1) + ["VDD"],
+             ["DISABLE"] * FLOOR_FINGERS)
+    hold.mos(FILTER_HOLD_WIDTH, FILTER_HOLD_LENGTH, ["VBP", "VBPFILTER"], ["HOLD"], lvt=True)
+    hold.mos(WELL_HOLD_WIDTH, WELL_HOLD_LENGTH, ["WELL", "VDD"], ["HOLD"], lvt=True)
+    hold.mos(HOLD_FIRST[0], HOLD_FIRST[2], ["HOLDB", "VDD"], ["WELLGATE"])
+    hold.mos(HOLD_SECOND[0], HOLD_SECOND[2], ["HOLD", "VDD"], ["HOLDB"])
+    hold.close_well()
+    if hold.band("down")[0] < delay.band("down")[1] + BAND_GAP - 1e-6:
+        raise SystemExit("ptat_amp: the hold row's buses reach the delay row's lower bus")
+
+    rows = [first, second, bias, capacitors, delay, hold]
+    for left in (first, second, delay):
+        for right in (bias, capacitors, hold):
+            for lower, upper in ((left.band(a), right.band(b)) for a in ("down", "up") for b in ("down", "up")):
+                if lower[0] < upper[1] + BAND_GAP - 1e-6 and upper[0] < lower[1] + BAND_GAP - 1e-6:
+                    raise SystemExit(f"ptat_amp: the buses of rows {left.name} and {right.name} meet on the spine")
+
+    # input pair above, the two rows in wells of their own on WELL
     print("ptat_amp: input pair")
     base = max(second.y1, bias.y1) + ROW_GAP
     pairs = []
     for index in range(PAIR_ROWS):
-        row = Row(cell, f"pair{index}", 0, base, ["VDD", "TAIL", "DIODE", "STAGE1"], ["VA", "VB", "TAIL"],
-                  PAIR_WIDTH / PAIR_FINGERS, "p", "VDD", well=True)
+        row = Row(cell, f"pair{index}", 0, base, ["WELL", "TAIL", "DIODE", "STAGE1"], ["VA", "VB", "TAIL"],
+                  PAIR_WIDTH / PAIR_FINGERS, "p", "WELL", well=True)
         interdigitated(row, interleave(PAIR_FINGERS, PAIR_ROWS, index), PAIR_WIDTH / PAIR_FINGERS, PAIR_LENGTH,
                        {"A": "DIODE", "B": "STAGE1"}, {"A": "VA", "B": "VB"}, "TAIL", lvt=True)
         row.close_well()
         pairs.append(row)
         base = row.y1 + ROW_GAP
 
+    # pair risers beyond the rows' right end
+    pair_risers = {net: max(row.right for row in pairs) + 1.5 + index * RISER_PITCH
+                   for index, net in enumerate(PAIR_SPINE)}
+
+    # Stand the short strings above the bias row, beyond the pair's risers, on its upper buses, and
+    # the long strings and the tail unit in a column right of both, on its lower buses.
+    print("ptat_amp: resistor strings")
+    end = stand(cell, bias, "up", max(pair_risers.values()) + RISER_WIDTH / 2 + 1.0, bias.y1 + 0.5 + RES_HEAD,
+                ((BIAS_RESISTOR, ("VDD", "BIASSOURCE")), (NULL_RESISTOR, ("NULLSTART", "MILLER"))))
+    stand(cell, bias, "down", max(bias.cursor, end), string_base, ((FILTER_RESISTOR, ("VBP", "VBPFILTER")),
+                                                                   (TAIL_RESISTOR, ("TAILSOURCE", "VDD")),
+                                                                   (WELL_RESISTOR, ("VDD", "WELL")),
+                                                                   (DELAY_RESISTOR, ("ENABLE", "WELLGATE"))))
+
     # Join the pair rows through risers beyond their right end, and bring the spine up to the lower
     # buses of the first row only, so that no riser crosses the pair's gates.
     reach = {}
     for row in rows:
         row.finish(risers, reach)
-    pair_risers = {net: max(row.right for row in pairs) + 1.5 + index * RISER_PITCH
-                   for index, net in enumerate(PAIR_SPINE)}
     for row in pairs:
         row.finish(pair_risers, reach)
-    for net in ("VDD", "TAIL", "DIODE", "STAGE1"):
+    for net in ("WELL", "TAIL", "DIODE", "STAGE1"):
         land(cell, risers[net], pairs[0].bus[("down", net)], reach)
 
-    # Miller capacitor over the nfet rows next to the spine, bottom plate on VG, top plate on MILLER
+    # Miller capacitor right of the spine, over the filter capacitor and the hold row and below the
+    # bias row's devices, bottom plate on VG, top plate on MILLER
     print("ptat_amp: Miller capacitor")
     side = MILLER_SIDE
-    left = risers["VG"] - RISER_WIDTH / 2 - MIM_GAP - side
-    bottom = (second.y1 - side) / 2
-    capacitor = mim(cell, left, bottom, side, strap_edge="right", strap_width=TOP_PLATE_STRAP)
-    rect(cell, MET3, capacitor.plate[2], bottom + 2.0, risers["VG"], bottom + 6.0)
+    left = risers["VG"] + RISER_WIDTH / 2 + MIM_GAP
+    bottom = min(hold.y0, delay.y0) + MIM_PLATE
+    if bottom + side + MIM_PLATE > bias.tap_bottom - 0.5:
+        raise SystemExit("ptat_amp: the Miller capacitor reaches the bias row's devices")
+    capacitor = mim(cell, left, bottom, side, strap_edge="left", strap_width=TOP_PLATE_STRAP)
+    rect(cell, MET3, risers["VG"], bottom + 2.0, capacitor.plate[0], bottom + 6.0)
     reach[risers["VG"]].append(bottom + 4.0)
     top_plate = "MILLER"
     riser = risers[top_plate]
     bridge = (bottom + side / 2 - 1.0, bottom + side / 2 + 1.0)
-    rect(cell, MET4, capacitor.strap[0], bridge[0], riser + 0.3, bridge[1])
+    rect(cell, MET4, riser - 0.3, bridge[0], capacitor.strap[2], bridge[1])
     via(cell, "met3", "met4", riser - RISER_WIDTH / 2, bridge[0], riser + RISER_WIDTH / 2, bridge[1])
     reach[riser] += list(bridge)
 
