@@ -228,6 +228,11 @@ def stand(cell, row, side, x, y, strings):
     return x
 
 
+# two bus bands at least BAND_GAP apart, give or take rounding
+def apart(first, second):
+    return first[1] + BAND_GAP <= second[0] + 1e-6 or second[1] + BAND_GAP <= first[0] + 1e-6
+
+
 def alternate(first, second, fingers):
     return [first if index % 2 == 0 else second for index in range(fingers + 1)]
 
@@ -294,16 +299,16 @@ def main(path):
     filter_y0 = first.band("down")[0] - BAND_GAP - len(buses[0]) * BUS_PITCH
     if filter_y0 + Row.span(*buses, finger) > string_base - RES_HEAD - 1.0:
         raise SystemExit("ptat_amp: the filter capacitor row reaches the resistor heads")
-    capacitors = Row(cell, "filter", right_x0, filter_y0, *buses, finger, "p", "VDD", well=True)
-    capacitors.mos(finger, FILTER_CAP_LENGTH, ["VDD"] * (FILTER_CAP_FINGERS + 1),
+    filter_row = Row(cell, "filter", right_x0, filter_y0, *buses, finger, "p", "VDD", well=True)
+    filter_row.mos(finger, FILTER_CAP_LENGTH, ["VDD"] * (FILTER_CAP_FINGERS + 1),
                    ["VBPFILTER"] * FILTER_CAP_FINGERS, lvt=True)
-    capacitors.close_well()
+    filter_row.close_well()
 
     # delay capacitor under the nfet rows, a pfet in accumulation in an n-well of its own on VSS
     print("ptat_amp: delay capacitor row")
     buses = (["VSS"], ["WELLGATE"])
     finger = DELAY_CAP_WIDTH / DELAY_CAP_FINGERS
-    delay_y1 = capacitors.band("down")[0] - BAND_GAP
+    delay_y1 = filter_row.band("down")[0] - BAND_GAP
     delay = Row(cell, "delay", 0, delay_y1 - Row.span(*buses, finger), *buses, finger, "p", "VSS", well=True)
     delay.mos(finger, DELAY_CAP_LENGTH, ["VSS"] * (DELAY_CAP_FINGERS + 1), ["WELLGATE"] * DELAY_CAP_FINGERS)
     delay.close_well()
@@ -313,10 +318,11 @@ def main(path):
     print("ptat_amp: hold row")
     bottom = ["VDD", "BIAS", "VBP", "VBPFILTER", "WELL", "HOLDB", "HOLD"]
     top = ["DISABLE", "HOLD", "WELLGATE", "HOLDB"]
+    height = max(FLOOR_WIDTH, FILTER_HOLD_WIDTH, WELL_HOLD_WIDTH, HOLD_FIRST[0], HOLD_SECOND[0])
     hold_y1 = delay.band("up")[0] - BAND_GAP
-    hold = Row(cell, "hold", right_x0, hold_y1 - Row.span(bottom, top, WELL_HOLD_WIDTH), bottom, top,
-               WELL_HOLD_WIDTH, "p", "VDD", well=True)
-    # four gates in series on one diffusion, the taps between them left floating
+    hold = Row(cell, "hold", right_x0, hold_y1 - Row.span(bottom, top, height), bottom, top, height, "p", "VDD",
+               well=True)
+    # four gates in series on one diffusion, the stripes between them wired to nothing else
     hold.mos(FLOOR_WIDTH, FLOOR_LENGTH, ["BIAS"] + [None] * (FLOOR_FINGERS - 1) + ["VDD"],
              ["DISABLE"] * FLOOR_FINGERS)
     hold.mos(FILTER_HOLD_WIDTH, FILTER_HOLD_LENGTH, ["VBP", "VBPFILTER"], ["HOLD"], lvt=True)
@@ -324,15 +330,13 @@ def main(path):
     hold.mos(HOLD_FIRST[0], HOLD_FIRST[2], ["HOLDB", "VDD"], ["WELLGATE"])
     hold.mos(HOLD_SECOND[0], HOLD_SECOND[2], ["HOLD", "VDD"], ["HOLDB"])
     hold.close_well()
-    if hold.band("down")[0] < delay.band("down")[1] + BAND_GAP - 1e-6:
-        raise SystemExit("ptat_amp: the hold row's buses reach the delay row's lower bus")
 
-    rows = [first, second, bias, capacitors, delay, hold]
+    # check that no bus band left of the spine meets one right of it
+    rows = [first, second, bias, filter_row, delay, hold]
     for left in (first, second, delay):
-        for right in (bias, capacitors, hold):
-            for lower, upper in ((left.band(a), right.band(b)) for a in ("down", "up") for b in ("down", "up")):
-                if lower[0] < upper[1] + BAND_GAP - 1e-6 and upper[0] < lower[1] + BAND_GAP - 1e-6:
-                    raise SystemExit(f"ptat_amp: the buses of rows {left.name} and {right.name} meet on the spine")
+        for right in (bias, filter_row, hold):
+            if not all(apart(left.band(a), right.band(b)) for a in ("down", "up") for b in ("down", "up")):
+                raise SystemExit(f"ptat_amp: the buses of rows {left.name} and {right.name} meet on the spine")
 
     # input pair above, the two rows in wells of their own on WELL
     print("ptat_amp: input pair")
