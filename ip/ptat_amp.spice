@@ -61,13 +61,14 @@ XRFILTER9 FILTERTAP8 FILTERTAP9 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER10 FILTERTAP9 VBPFILTER VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * ten fingers of 10/10
 XFILTERCAP VDD VBPFILTER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as=14.5 pd=112.9 ps=112.9
-* XFILTERHOLD shorts the filter resistor while EN is low and until HOLD rises, so the tail
-* and XSOURCE follow the bias leg at start-up; the 8 us filter alone took the ss start-up from
-* 28 to 45-55 us. Its gate is the buffered delay HOLD, not the RC ramp itself: VBP sits only
+* XFILTERHOLD shorts eight of the ten filter units while EN is low and until HOLD rises, so
+* the tail and XSOURCE follow the bias leg within 1.6 us at start-up; the 8 us filter alone
+* took the ss start-up from 28 to 45-55 us. With the whole filter shorted the tail followed
+* the bias leg through the start's undershoot as well (tt start-up 33 us at -40 C). Its gate is the buffered delay HOLD, not the RC ramp itself: VBP sits only
 * 0.72 V below VDD at ss, -40 C, and a switch gated by the ramp let go 10 us after enable.
 * switch, lvt so that it passes VBP, VDD less one VSG, with 0.35 V of overdrive at ss, -40 C;
 * minimum width, for the least charge onto the filter when it opens
-XFILTERHOLD VBP HOLD VBPFILTER VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFILTERHOLD VBP HOLD FILTERTAP8 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
 * One resistor unit under the tail makes the tail current grow slower than the
@@ -124,12 +125,15 @@ XRWELL VDD WELL VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XWELLCAP VSS WELL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=16 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * well hold after enable
-* XWELLHOLD ties WELL to VDD while EN is low and after ENABLE rises until HOLD rises. Without it the pair's source junction dragged the well up during the
-* supply ramp, VA and VB kicked it 0.4 V above VDD at enable, and its 6 us recovery
-* reached VB through the gate-to-well capacitance (ss start-up 22 to 40 us).
+* XWELLHOLD ties WELL to VDD while EN is low and after ENABLE rises until HOLD rises.
+* Without it the pair's source junction dragged the well up during the supply ramp, VA and
+* VB kicked it 0.4 V above VDD at enable, and its 6 us recovery reached VB through the
+* gate-to-well capacitance (ss start-up 22 to 40 us).
 * switch, lvt for a low on-resistance at ss, -40 C; small, since the charge it leaves on WELL
 * when it opens disturbs VOUT (w 10: 0.4 mV at release)
 XWELLHOLD WELL HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half-size dummy on HOLDB, which takes back the switch's channel charge as it opens
+XWELLDUMMY WELL HOLDB WELL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 MOhm with 32 pF (twelve fingers of 20/16), about 64 us, so HOLD rises 25 to 40 us after
 * ENABLE, once the loop has settled. The capacitor is a
 * pfet with its well on VSS, in accumulation from 0 V up: an nfet capacitor holds little
