@@ -151,6 +151,10 @@ def write_tree(root, samples=plot.SAMPLES):
         for temp, tau in zip(plot.AT_TEMPS, taus):
             write_startup(runs / f"startup_{corner}/spec/startup/{corner}_temp_{temp}", tau * US,
                           conditions=f"{corner}, {supplies[corner]}, {temp} C")
+    for corner, peak_db in (("tt", 7.0), ("ss", 6.5), ("ff", 9.5)):
+        run = runs / f"psrr_{corner}/spec/psrr/{corner}"
+        write_rejection(run, peak_db)
+        signoff_files(run, conditions=f"{corner}, {supplies[corner]}, 27 C")
     rng = np.random.default_rng(5)
     write_samples(mismatch / "spec/transfer", rng.normal(0.0, 1e-3, samples))
     for cell in plot.LAYOUT_CELLS:
@@ -369,6 +373,40 @@ def test_startup_fails_when_post_log_disagrees(tmp_path):
         plot.startup_trace(tmp_path)
 
 
+# supply rejection
+
+def write_rejection(run, peak_db, peak_frequency=2e5):
+    frequency = np.logspace(1, 7, 241)
+    s = 1j * frequency / peak_frequency
+    ratio = 10 ** (-40 / 20) + 10 ** (peak_db / 20) * 2 * s / (1 + s) ** 2
+    vdd = np.full(frequency.size, 0.98 + 0.01j)
+    write_complex(run / "psrr.dat", frequency, {"v(vout)": ratio * vdd, "v(vdd)": vdd})
+    decibel = 20 * np.log10(np.abs(ratio))
+    write_post(run, {"peak": decibel.max(), "peak_frequency": frequency[decibel.argmax()]})
+
+
+@pytest.mark.parametrize("peak_db", [-12.0, 6.0])
+def test_rejection_of_known_resonance(tmp_path, peak_db):
+    write_rejection(tmp_path, peak_db)
+    curve = plot.rejection_curve(tmp_path)
+    assert curve["peak"] == pytest.approx(peak_db, abs=0.4)
+    assert curve["peak_frequency"] == pytest.approx(2e5, rel=0.06)
+    assert curve["decibel"][0] == pytest.approx(-40.0, abs=0.5)
+
+
+def test_rejection_fails_when_post_log_disagrees(tmp_path):
+    write_rejection(tmp_path, 6.0)
+    write_post(tmp_path, {"peak": -6.0, "peak_frequency": 2e5})
+    with pytest.raises(MeasureError, match="rejection peak read here differs"):
+        plot.rejection_curve(tmp_path)
+
+
+def test_rejection_fails_on_missing_record(tmp_path):
+    write_post(tmp_path, {"peak": 6.0, "peak_frequency": 2e5})
+    with pytest.raises(MeasureError, match="psrr.dat"):
+        plot.rejection_curve(tmp_path)
+
+
 # noise
 
 def test_noise_fit_of_known_spectrum():
@@ -446,12 +484,13 @@ def test_plotter_draws_every_curve(tmp_path):
     code, output = run_plotter(tmp_path, runs, mismatch, gds)
     assert code == 0, output
     names = ["vout_temperature", "corrected_error", "noise_density", "loop_gain", "startup",
-             "layout_ptat_core", "layout_ptat_amp"]
+             "supply_rejection", "layout_ptat_core", "layout_ptat_amp"]
     for name in names:
         size = (tmp_path / "img" / f"{name}.png").stat().st_size
         assert 0 < size < plot.MAX_BYTES
     assert "loop at ff, 1.98 V, 27 C: crossover" in output
     assert "start-up at ss, 27 C" in output
+    assert "supply rejection at ff, 1.98 V, 27 C: peak +9.5" in output
 
 
 def test_plotter_fails_on_one_missing_sample(tmp_path):
@@ -467,4 +506,4 @@ def test_plotter_fails_on_one_missing_sample(tmp_path):
 def test_plotter_fails_on_missing_runs(tmp_path):
     code, output = run_plotter(tmp_path, tmp_path / "runs", tmp_path / "mismatch", tmp_path / "gds")
     assert code != 0
-    assert "curves: failed vout_temperature, corrected_error, noise_density, loop_gain, startup, layout" in output
+    assert "curves: failed vout_temperature, corrected_error, noise_density, loop_gain, startup, supply_rejection, layout" in output

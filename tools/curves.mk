@@ -1,7 +1,8 @@
 # Datasheet curves
 
 CURVES_CONFIG := tools/datasheet_curves.toml
-CURVES_RUNS := transfer:tt transfer:ss transfer:ff noise_density:tt loop:ff startup:tt startup:ss
+CURVES_RUNS := transfer:tt transfer:ss transfer:ff noise_density:tt loop:ff startup:tt startup:ss \
+  psrr:tt psrr:ss psrr:ff
 
 # named runs of the curves configuration, then the plots, outside CI
 # signoff sim exits non-zero when a row misses, so the plotter decides the target. It fails on any

@@ -32,6 +32,7 @@ def load_module(path):
 LOOP_POST = load_module(ROOT / "benches/loop_post.py")
 STARTUP_POST = load_module(ROOT / "benches/startup_post.py")
 NOISE_POST = load_module(ROOT / "benches/datasheet/noise_density_post.py")
+PSRR_POST = load_module(ROOT / "benches/psrr_post.py")
 DEVICES = load_module(ROOT / "layout/devices.py")
 
 CONFIG = "gotempsense-curves"
@@ -228,6 +229,24 @@ def startup_trace(run):
         raise MeasureError(f"{run}: settle time read here differs from its post.log")
     return {"time": table["time"], "vout": table[output], "ramp_end": start,
             "settle": settle, "final": final}
+
+
+# supply rejection
+
+def rejection_curve(run):
+    """Frequency (Hz) and VOUT / VDD (dB) of a psrr run, whose peak must agree with its post.log."""
+    run = pathlib.Path(run)
+    table = measure.read_complex_table(run / "psrr.dat", ["v(vout)", "v(vdd)"])
+    gain = np.abs(table["v(vout)"] / table["v(vdd)"])
+    if np.any(gain <= 0) or not np.all(np.isfinite(gain)):
+        raise MeasureError(f"{run}: zero or non-finite rejection")
+    decibel = 20 * np.log10(gain)
+    printed = measure.pick_figures(run / "post.log", ["peak", "peak_frequency"])
+    if abs(float(decibel.max()) - printed["peak"]) > 1e-3 \
+            or not math.isclose(float(table["frequency"][decibel.argmax()]), printed["peak_frequency"], rel_tol=AGREEMENT):
+        raise MeasureError(f"{run}: rejection peak read here differs from its post.log")
+    return {"frequency": table["frequency"], "decibel": decibel, "peak": float(decibel.max()),
+            "peak_frequency": float(table["frequency"][decibel.argmax()])}
 
 
 # layout
@@ -452,6 +471,32 @@ def draw_startup(args):
     return [save(fig, args.out / "startup.png")]
 
 
+def draw_supply_rejection(args):
+    fig, (axis,) = figure(1, 4.2)
+    conditions = []
+    for corner in TRANSFER_CORNERS:
+        run = run_folder(args.runs, "psrr", corner)
+        check_extracted(run)
+        curve = rejection_curve(run)
+        label = ", ".join(run_conditions(run)[:3])
+        print(f"curves: supply rejection at {label}: peak {curve['peak']:+.2f} dB at "
+              f"{curve['peak_frequency'] / 1e3:.0f} kHz, {curve['decibel'][0]:.1f} dB at 10 Hz")
+        axis.semilogx(curve["frequency"], curve["decibel"], color=CORNER_COLOURS[corner],
+                      label=f"{label}: peak {curve['peak']:+.1f} dB at {curve['peak_frequency'] / 1e3:.0f} kHz")
+        conditions.append(corner)
+    axis.axhline(0.0, color="k", linewidth=0.8)
+    axis.axhline(-20.0, color="k", linestyle=":", linewidth=0.8)
+    axis.text(12.0, 1.0, "0 dB row", fontsize=8)
+    axis.text(12.0, -19.0, "-20 dB stretch row", fontsize=8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VOUT / VDD (dB)")
+    axis.grid(which="both", alpha=0.25)
+    axis.legend(loc="lower right", fontsize=8)
+    titles(fig, axis, "Gain from the supply to VOUT",
+           f"{CONFIG} psrr at {', '.join(conditions)}, {EXTRACTED}")
+    return [save(fig, args.out / "supply_rejection.png")]
+
+
 def draw_layout(args):
     written = []
     for cell in LAYOUT_CELLS:
@@ -488,6 +533,7 @@ CURVES = {
     "noise_density": draw_noise_density,
     "loop_gain": draw_loop_gain,
     "startup": draw_startup,
+    "supply_rejection": draw_supply_rejection,
     "layout": draw_layout,
 }
 
