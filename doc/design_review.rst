@@ -10,7 +10,13 @@ schematic, and through seven of them with the amplifier extracted; that review f
 The Python model, its bench, the planted model fault and the draft datasheet were reviewed by
 reading them in full, rerunning their tests, checking sample figures against the run files and
 running the model bench once on a copy with the fault planted; that review found R15 to R33
-(R24, R29, R30, R31 and R33 are grouped below). Each line gives the failing
+(R24, R29, R30, R31 and R33 are grouped below). The plan of the second release was reviewed
+against runs of the landed design on the extraction; findings 15, 16, 18 and 19 of that review
+and its failing cases (S1 to S5) are below, with what the redesign for the supply and EN made of
+them. The redesign itself (commit 7c55d93) was reviewed before it was drawn, given only the
+specification, the plan and the change, with runs on the schematic at the worst corners and under
+ripple, and scratch decks for short EN pulses, supply dips, slow ramps and the floor current; that
+review found V1 to V7. Each line gives the failing
 case, its severity, what was done about it and the bench or run that covers it. Figures from runs
 are in ``doc/design_notes.md``, which names each run.
 
@@ -273,3 +279,127 @@ are in ``doc/design_notes.md``, which names each run.
      - minor
      - A project row ``model_agreement_margin`` holds 0.05 K; the seeds moved (correlation now 0.04, within its standard error).
      - ``model`` bench; design notes, Model.
+   * - 15
+     - The plan's rule that VA and VB see equal impedances cancels the loop's own feedback at
+       crossover: 30 pF from VA and from VB to VSS took the ripple shift at ss, 2 MHz from -62.9
+       to -7.5 K but the phase margin from 69.7 to 39.5 degrees.
+     - serious
+     - Rule replaced: no ripple current from VDD into VA or VB. The pair's wells sit on WELL
+       (100 kOhm from VDD, XWELLCAP to VSS), and the bias filter returns to VDD. The shift at
+       2 MHz is now -0.075 K at ss (schematic).
+     - ``ripple``, ``loop`` and ``startup`` at every corner.
+   * - 16
+     - No capacitance from VG to VDD meets the margin, the supply step and a -20 dB rejection
+       row together; the mirrors' degeneration cannot hold a 0.36 V step.
+     - serious
+     - Rejection row at 0 dB with -20 dB as a stretch; the replica of the start-up leg is
+       degenerated and its sense node filtered. The 0 dB row is still missed (+9.6 dB at ff,
+       596 kHz, schematic) after four recorded attempts and stays in ``signoff/pending``.
+     - ``psrr``, ``ripple``, ``linestep`` and ``loop`` at every corner.
+   * - 18
+     - The off-current budget of 1 uA at ff, 125 C was already exceeded (1083 nA), and a trigger's
+       input device would conduct just below its lower threshold.
+     - moderate
+     - Row of at most 2 uA at every corner with EN at 0 V, and a crowbar row of 5 uA. The IP draws
+       1.04 uA at ff, 125 C with EN low, and at most 1.41 uA at any held EN level (schematic).
+     - ``supply`` (disabled_current_corners), ``enable`` (enable_crowbar).
+   * - 19
+     - A 2.5 K target over 300 samples and a 0.3 K movement of the mean between supplies cannot
+       both hold at 1.62 V.
+     - moderate
+     - Target of 2.8 K at the supply ends over 300 samples, 2.5 K at 1.8 V; rows of +-3.0 K on
+       CI's 30 samples at each end.
+     - ``make mismatch`` (design notes, Records of make mismatch); rows
+       ``error_*_low_supply`` and ``error_*_high_supply``.
+   * - S1
+     - Ripple shift: 50 mV peak on the supply gave -4.6, -22.0 and -53.2 K at tt (100 kHz, 1 MHz,
+       2 MHz) and -74 K at ss, 2 MHz.
+     - serious
+     - Wells on WELL and the bias filter to VDD (finding 15). Now within 0.2 K at 1 and 2 MHz at
+       every corner; at 100 kHz -0.73 K at ss and -0.21 K at tt (schematic), pending after four
+       attempts (design notes, Supply ripple).
+     - ``ripple`` at every corner and frequency.
+   * - S2
+     - Rejection peak above 0 dB from about 50 to 700 kHz (+7.4, +8.7, +7.3 dB).
+     - serious
+     - Not fixed; finding 16 and the attempts in the design notes. Filtering MP3's gate alone
+       met the row but read cold under ripple, so it was reverted.
+     - ``psrr`` at every corner.
+   * - S3
+     - Supply step 1.98 to 1.62 V in 1 us: VOUT dipped by 0.5 to 0.77 V and the start-up leg fired
+       at ss.
+     - serious
+     - Degenerated replica and filtered sense node; the bias filter at 8 pF holds the tail
+       current through the falling edge. The leg stays off (sense_margin at least 0.20 V) and VOUT
+       settles within 30.3 us at every corner (extracted).
+     - ``linestep`` at every corner.
+   * - S4
+     - R9: corrected error at 125 C of -0.69 K at tt, 1.62 V with no mismatch, mean - 3 sigma
+       -3.15 K over 300 samples.
+     - serious
+     - Drain strings of 26 1/2 units lift MP1 and MP2 to VOUT's level, so the three mirrors follow
+       the supply together. With no mismatch at tt the hot error is now -0.35 / +0.06 / +0.14 K at
+       1.62 / 1.8 / 1.98 V and supply_error 0.23 to 0.27 K (schematic).
+     - ``transfer`` rows at each supply end; ``make mismatch``.
+   * - S5
+     - EN held at 0.4 to 0.7 of VDD gave VOUT 30 % wrong or a relaxation oscillation; EN rising
+       over 1 ms gave 300 us of pulses.
+     - serious
+     - A Schmitt trigger in ptat_startup drives every power-down device from ENABLE and DISABLE.
+       Thresholds 0.42 to 0.80 V, hysteresis 0.23 to 0.34 V, VOUT off or within 0.61 % at every
+       level (schematic).
+     - ``enable`` at 0.3 to 0.8 of VDD and ``enable_ramp``, every corner.
+   * - V1
+     - Supply ripple still reaches VOUT with gain at every corner. The ripple row sampled only
+       100 kHz, 1 and 2 MHz, and missed its worst frequencies: -1.12 K at ss, 300 kHz, -1.12 K at
+       tt, 500 kHz and -0.98 K at ff, 600 kHz. Above crossover Cc and XDRIVE hold VG toward VSS,
+       so MP1 to MP3 carry about 30 % current modulation and rectify it.
+     - serious
+     - The ripple row now also runs at 300 and 600 kHz. The row and the rejection row stay in
+       ``signoff/pending``; the cause is recorded as an open fault of the architecture (design
+       notes, Open).
+     - ``ripple`` at five frequencies and ``psrr``, every corner.
+   * - V2
+     - Start-up at ff, -40 C, 1.62 V took 35.5 us from the long-disabled state: after the kick,
+       VOUT sat near 0 V from 27 to 34 us with the tail starved, and the floor current is 95 nA
+       there against 237 nA at 1.98 V.
+     - moderate
+     - The hold now leaves 200 kOhm of the filter in, so the tail keeps its current through the
+       undershoot, and the well switch has a dummy (tt, -40 C from 32.9 to 26.7 us). The case
+       runs in ``make crossings`` (ff at 1.62 V).
+     - ``startup`` at every corner; ``make crossings``.
+   * - V3
+     - The gain margin is about 6 dB at 125 C (5.96 dB at ff); the floor costs 1.2 dB there, and
+       the step overshoot is 14.2 % against the project's 16 %.
+     - moderate
+     - Not changed; no row bounds the gain margin, and the step-overshoot row holds it. The
+       floor was kept at L 80 rather than enlarged.
+     - ``loop`` and ``startup`` (step_overshoot) at every corner.
+   * - V4
+     - The supply rows have little room: supply_error 0.274 K at ff against 0.3 K, one of 30
+       samples at 0.311 K, error_hot_low_supply -2.71 K at 3 sigma.
+     - moderate
+     - Not changed; the row judges the circuit without mismatch, as the specification sets it.
+       The 300-sample figures are in the design notes.
+     - ``transfer``; ``make mismatch``.
+   * - V5
+     - The floor current moves VOUT by 0.016 to 0.044 K and the corrected error by at most
+       0.013 K.
+     - note
+     - None needed.
+     - Review scratch decks.
+   * - V6
+     - Comments disagreed with the runs: the floor is a tenth of the leg's current at ff, 125 C,
+       not a quarter; HOLD rises 19 to 28 us after ENABLE; the filter capacitor is 2.9 to 4.6 pF
+       at its bias, not 8 pF.
+     - minor
+     - Comments and notes corrected.
+     - Reading ``ip/ptat_amp.spice`` and the design notes.
+   * - V7
+     - Passed: short EN pulses of 0.2 to 5 us, supply dips to 0.6 V for 3 us, supply ramps of
+       40 us to 1 ms, EN held in the hysteresis band after being high, headroom at 1.62 V at ss,
+       tt, ff, sf and fs (MP3 at least 0.133 V at 125 C), leakage into VBPFILTER, WELL, WELLGATE
+       and SENSE at ff, 125 C.
+     - none
+     - None.
+     - Review scratch decks (schematic).

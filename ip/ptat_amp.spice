@@ -23,7 +23,7 @@ XRBIAS13 BIASTAP12 BIASTAP13 VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XRBIAS14 BIASTAP13 BIASTAP14 VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XRBIAS15 BIASTAP14 BIASTAP15 VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
 XRBIAS16 BIASTAP15 BIASSOURCE VSS sky130_fd_pr__res_high_po w=0.35 l=6.3
-* floor current while enabled, a quarter of the leg's current at ff, 125 C: with the bias leg
+* floor current while enabled, a tenth of the leg's current at ff, 125 C: with the bias leg
 * slaved to VG, the undershoot that follows the start (VG near VDD) took the tail current to
 * nearly zero, and the first stage then needed 20 us to slew XDRIVE's gate back (ff start-up
 * 45 to 50 us). At L 40 it cost 4 dB of gain margin at ff, 125 C (step overshoot 19.5 %).
@@ -46,9 +46,10 @@ XVBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58
 * The filter capacitor returns to VDD: the tail and XSOURCE are pfets, so their gates must
 * follow the supply at ripple frequencies. Returned to VSS, both saw the whole ripple across
 * gate and source.
-* 1 MOhm with 8 pF: corner near 20 kHz. With 0.8 pF the tail current followed the bias
-* leg down when a falling supply step lifted VG, and the amplifier, left with too little
-* tail current to slew, took 48 us to recover at ss.
+* 1 MOhm with 3 to 5 pF over corners (the gate sits only 0.34 to 0.72 V below VDD, so the
+* capacitor is not fully inverted): corner 35 to 55 kHz. With 0.8 pF the tail current
+* followed the bias leg down when a falling supply step lifted VG, and the amplifier, left
+* with too little tail current to slew, took 48 us to recover at ss.
 XRFILTER1 VBP FILTERTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER2 FILTERTAP1 FILTERTAP2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER3 FILTERTAP2 FILTERTAP3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -62,7 +63,7 @@ XRFILTER10 FILTERTAP9 VBPFILTER VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * ten fingers of 10/10
 XFILTERCAP VDD VBPFILTER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as=14.5 pd=112.9 ps=112.9
 * XFILTERHOLD shorts eight of the ten filter units while EN is low and until HOLD rises, so
-* the tail and XSOURCE follow the bias leg within 1.6 us at start-up; the 8 us filter alone
+* the tail and XSOURCE follow the bias leg within about 1 us at start-up; the whole filter alone
 * took the ss start-up from 28 to 45-55 us. With the whole filter shorted the tail followed
 * the bias leg through the start's undershoot as well (tt start-up 33 us at -40 C). Its gate is the buffered delay HOLD, not the RC ramp itself: VBP sits only
 * 0.72 V below VDD at ss, -40 C, and a switch gated by the ramp let go 10 us after enable.
@@ -134,11 +135,11 @@ XWELLCAP VSS WELL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=16 nf=2 ad=5.8 as=11.6 
 XWELLHOLD WELL HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half-size dummy on HOLDB, which takes back the switch's channel charge as it opens
 XWELLDUMMY WELL HOLDB WELL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 MOhm with 32 pF (twelve fingers of 20/16), about 64 us, so HOLD rises 25 to 40 us after
-* ENABLE, once the loop has settled. The capacitor is a
-* pfet with its well on VSS, in accumulation from 0 V up: an nfet capacitor holds little
-* charge below its threshold, and the ramp crossed the inverter 8 us after ENABLE at ss, -40 C. At 1 MOhm the filter hold let
-* go while VBP was still 50 mV from final, and the 8 us filter then held VOUT 3 mV off until
+* 2 MOhm with 32 pF (twelve fingers of 20/16), so HOLD rises 19 to 28 us after ENABLE, once
+* the loop has settled. The capacitor is a pfet with its well on VSS, in accumulation from
+* 0 V up: an nfet capacitor holds little charge below its threshold, and the ramp crossed the
+* inverter 8 us after ENABLE at ss, -40 C. At 1 MOhm the filter hold let
+* go while VBP was still 50 mV from final, and the slow filter then held VOUT 3 mV off until
 * 45 us at ss, 125 C; at 16 pF it let go in the undershoot that follows the start at ff
 * (ff start-up 34 to 38 us against 21 to 27 us).
 XRDELAY1 ENABLE DELAYTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=100

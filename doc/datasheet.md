@@ -27,7 +27,7 @@ Two pnp_05v5 junctions at a 1:8 area ratio (a common-centroid 3 by 3 array) give
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground; also the pnp collectors, which are the substrate |
-| EN | input | full-swing logic in the VDD domain. High runs the sensor. Low pulls VG to VDD and presets the Miller capacitor, and the IP draws leakage only |
+| EN | input | logic in the VDD domain, through a Schmitt trigger (see Enable). High runs the sensor. Low pulls VG to VDD, presets the Miller capacitor and pulls VOUT to VSS, and the IP draws leakage only |
 | VOUT | output | 3.00 mV/K x T through the 180 kOhm output resistor. Load it with the ADC's sampling input and its 5 pF only: any DC load on VOUT changes the gain |
 
 Each port of a drawn block is labelled on metal in the block's top cell.
@@ -40,7 +40,8 @@ Each port of a drawn block is labelled on metal in the block's top cell.
 | Junction temperature | -40 | | 125 | C |
 | Load on VOUT: the ADC input, cap_mim_m3_1 | | 5 | | pF |
 | DC load on VOUT | | none | | |
-| EN high (logic in the VDD domain) | VDD | | | V |
+| EN high, held | 0.9 | VDD | | V |
+| EN low, held | | 0 | 0.35 | V |
 
 The ADC's input capacitance belongs to the IP's output pole (180 kOhm with 5 pF, about 177 kHz). The figures below all include the 5 pF.
 
@@ -250,10 +251,7 @@ ptat_startup and ptat_output are not drawn; their figures come from their schema
 - The error rows are judged at tt and 1.8 V over 30 samples; the 300-sample figures come from `make mismatch`, outside CI. Mismatch is not run at ss or ff.
 - The skewed corners (sf, fs) and the resistor corners against the transistor ones are run by `make crossings`, outside CI, on the transfer, loop and start-up benches only.
 - Aging, stress from packaging, self-heating and substrate noise from the rest of the chip are not modelled.
-- The EN input's threshold, its load and its behaviour with a slow edge are not characterised.
 - ptat_startup and ptat_output are not drawn, and there is no layout of the top cell and no abstract view (LEF) for placement.
 - Only DRC and LVS of the drawn blocks were run; the antenna and density rules were not checked.
-- VOUT while EN is low is not measured. By the netlist, MP3 is off and R_out pulls VOUT to VSS.
-- The rejection of supply ripple at AC frequencies is not simulated; only the DC supply sensitivity above is.
-- The error spread is judged at tt and 1.8 V only; at 1.62 V it exceeds the row (see Accuracy).
+- Supply ripple is run as a 50 mV sine at 100 kHz, 1 MHz and 2 MHz only, and supply steps as 0.36 V in 1 us; other waveforms (load-step spikes, the regulator's own start-up) are not.
 - The resolution for averaging times of 10 us and less comes from the model above the loop's crossover, where it is an estimate.

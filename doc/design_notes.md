@@ -8,9 +8,9 @@ The blocks were sized from the gm/ID tables of `make gmid` (build/gmid/CORNER/gm
 
 | Block | Sizing |
 |---|---|
-| ptat_core, ptat_output | MP1 to MP3 are pfet_01v8_lvt 430/4.5 in 8 fingers of 53.75 um, in weak inversion (gm/ID about 17 at 27 C), each on 8 res_high_po units (28.7 kOhm, 0.14 V at 27 C). R1 is 3 units, R_out 49 5/6 units of the same 0.69 x 6.5 um segment. |
-| ptat_amp | Pair 1536/4 in 64 fingers (6,144 um2 each), wells on VDD, on a 2.3 uA tail. nfet load 160/16, second stage 226/4 against 80/4 at 5 uA, Cc 4.93 pF (49.5 um MIM) with Rz 145 kOhm (5 units of 0.35 x 28 um). The bias leg is a quarter copy of the mirror unit and reaches the tail and the second-stage load through a 1 MOhm filter. While EN is low a switch holds the far plate of Cc at VDD and another opens Rz from STAGE1. |
-| ptat_startup | A 4/1 replica on VG against a 16-device weak sink switched by EN, pulling VG down through a pfet_01v8_lvt 16/0.35 whose well sits on VG, with a foot switch that opens it while EN is low. |
+| ptat_core, ptat_output | MP1 to MP3 are pfet_01v8_lvt 430/4.9 in 8 fingers of 53.75 um, in weak inversion (gm/ID about 17 at 27 C), each on 8 res_high_po units (28.7 kOhm, 0.14 V at 27 C). MP1 and MP2 drive VA and VB through drain strings of 26 1/2 units. R1 is 3 units, R_out 49 2/5 units of the same 0.69 x 6.5 um segment. While EN is low an nfet pulls VOUT to VSS. |
+| ptat_amp | Pair 1536/4 in 64 fingers (6,144 um2 each), wells on WELL (100 kOhm from VDD, 5 pF to VSS), on a 2.3 uA tail. nfet load 160/16, second stage 226/4 against 80/4 at 5 uA, Cc 4.93 pF (49.5 um MIM) with Rz 145 kOhm (5 units of 0.35 x 28 um). The bias leg is a quarter copy of the mirror unit, with a floor current of four pfet_01v8 0.42/20 in series, and reaches the tail and the second-stage load through a 1 MOhm filter with 3 to 5 pF to VDD (a pfet_01v8_lvt 100/10 whose gate sits near its threshold). A delay (2 MOhm into 32 pF, squared by two inverters into HOLD) holds the well at VDD and shorts eight filter units for 19 to 28 us after enable. While EN is low a switch holds the far plate of Cc at VDD, another opens Rz from STAGE1, and the delay is emptied. |
+| ptat_startup | EN through one res_high_po unit with a diode clamp into a CMOS Schmitt trigger, buffered into ENABLE and DISABLE. A 48/2 replica on VG on 16 units against a 32-device weak sink; SENSE is held low while disabled and filtered by 0.5 pF. The pull-down is a pfet_01v8_lvt 16/0.35 whose well sits on VG, with a foot switch that opens it while EN is low. |
 
 ## Error after the 27 C correction
 
@@ -117,15 +117,101 @@ Both pass DRC (KLayout and Magic's full rules), LVS and extraction (capacitance 
 
 ## Supply sensitivity
 
-The transfer bench repeats its temperature sweep at 1.62 V and 1.98 V and prints the change of VOUT over the 0.36 V range, as %/V of VOUT at the corner's supply, at -40, 27 and 125 C, and the largest change over the range in kelvin (supply_error). From `signoff run signoff/gotempsense.toml` (extracted core and amplifier):
+The transfer bench repeats its temperature sweep at 1.62 V and 1.98 V and prints the change of VOUT over the 0.36 V range, as %/V of VOUT at the corner's supply, at -40, 27 and 125 C, and the largest change over the range in kelvin (supply_error). The first release's figures were 1.09, 1.01 and 1.21 K at tt, ss and ff, mostly at 125 C, where MP3 sat nearer the edge of saturation than MP1 and MP2. The drain strings now lift MP1 and MP2 to VOUT's level, so the three mirrors lose headroom together, and one unit more or less moves the change at 125 C by about 0.25 K. The mirrors went from L 4.5 to 4.9 to bring the corrected error at 125 C back near zero. The present figures are under Supply range below.
 
-| Corner | -40 C (%/V) | 27 C (%/V) | 125 C (%/V) | Largest change (K) |
+## Supply ripple, supply steps and enable
+
+The second release holds VOUT against a supply shared with switching regulators, and gives EN a threshold. The benches are in `signoff/include/supply.toml` and run on the extracted blocks in `signoff/gotempsense.toml`. The figures in this section come from `signoff sim signoff/gotempsense.toml BENCH --corner C --schematic` on the committed circuit unless they name another run.
+
+### What changed
+
+| Block | Change | Reason |
+|---|---|---|
+| ptat_startup | EN enters through one res_high_po unit and a diode clamp, then a CMOS Schmitt trigger (XTRIGN1 to 3, XTRIGP1 to 3) with long head and foot devices, and buffers that drive ENABLE and DISABLE | Seven power-down devices of both polarities had each its own threshold on EN |
+| ptat_startup | Replica 48/2 on 16 units (114.8 kOhm), SENSE reset low while disabled and filtered by 0.5 pF to VSS | A 1 us supply step must not fire the pull-down, and the leg must fire at once after enable |
+| ptat_amp | Bias filter capacitor to VDD (pfet_01v8_lvt 100/10, 3 to 5 pF at its bias) | The tail and XSOURCE are pfets, so their gates must follow VDD at ripple frequencies; the larger capacitor keeps the tail current up when a falling step lifts VG |
+| ptat_amp | Pair wells on WELL, 100 kOhm from VDD with XWELLCAP to VSS | Ripple through the pair's gate-to-well capacitance reached VA and VB, whose impedances differ |
+| ptat_amp | Delay of 2 MOhm into 32 pF, squared into HOLD; XWELLHOLD ties WELL to VDD and XFILTERHOLD shorts eight of the ten filter units until HOLD rises; XDELAYRESET empties the delay while disabled | The slow well and bias filters stretched start-up |
+| ptat_amp | Floor current into the bias leg (four pfet_01v8 0.42/20 in series, gate on DISABLE) | The bias leg hangs on VG, and after the start's undershoot it left the tail without current |
+| ptat_output | XOFF pulls VOUT to VSS while disabled | MP3's leakage into R_out held VOUT at 38 mV at ff, 125 C |
+| ptat_core | MP1 and MP2 drive VA and VB through drain strings of 26 1/2 units, mirrors 430/4.9, R_out 49 2/5 units | The three mirrors now sit equally near the edge of saturation at 1.62 V, 125 C, and follow the supply together |
+
+### Supply range
+
+The transfer bench prints the largest change of VOUT over 1.62 to 1.98 V at -40, 27 and 125 C (supply_error), and the corrected errors with the correction and the reading both at one end of the range.
+
+| Corner | supply_error | Before the drain strings |
+|---|---|---|
+| tt, 1.8 V | 0.249 K | 1.09 K |
+| ss, 1.62 V | 0.231 K | 1.01 K |
+| ff, 1.98 V | 0.274 K | 1.21 K |
+
+The earlier figures are from the first release's `signoff run` (extracted). At tt over samples 1 to 30 (3 sigma) the corrected error reads +1.84 K cold and -2.71 K hot with both the correction and the reading at 1.62 V, and +1.92 K and -2.17 K at 1.98 V, against +1.91 K and -2.25 K at 1.8 V.
+
+### Supply steps
+
+The linestep bench steps the supply source from 1.62 to 1.98 V and back with 1 us edges and times VOUT to within 0.3 mV of final. It also reads the start-up pull-down's gate against its source (sense_margin), which must stay positive.
+
+| Corner | Rise (us) | Fall (us) | VOUT excursion, rise / fall (mV) | sense_margin (V) |
 |---|---|---|---|---|
-| tt, 1.8 V | 0.149 | 0.155 | 0.757 | 1.09 |
-| ss, 1.62 V | 0.160 | 0.159 | 0.707 | 1.01 |
-| ff, 1.98 V | 0.143 | 0.153 | 0.837 | 1.21 |
+| tt | 17.4 | 21.4 | 554 / 513 | 0.333 |
+| ss | 20.6 | 27.8 | 604 / 539 | 0.270 |
+| ff | 13.8 | 14.6 | 453 / 472 | 0.233 |
 
-The hot figure is not linear in the supply. At tt and 125 C, VOUT moves 2.61 mV from 1.62 V to 1.80 V and 0.66 mV from 1.80 V to 1.98 V: at the low supply MP3 sits near the edge of saturation (0.154 V of VSD - VDSAT at ss, 1.62 V, from the devices bench), where its output conductance rises. Shorter mirrors for the mean error made it larger (0.60 %/V at tt, 125 C with L 6, scratch run on the schematic). No row of the specification bounds it.
+The falling step is the slow one. The Miller loop holds VG to VSS during the edge, so VG rises against the supply and the bias leg, which hangs on VG, loses its current. With the bias filter at 0.8 pF the tail current followed it down, the amplifier had too little current left to slew, and VOUT took 47.7 us at ss. With the pfet_01v8_lvt 100/10 (3 to 5 pF at its bias, where the review measured it) the tail holds its current through the edge. The well filter sets the tail of the rise: at 200 kOhm WELL took 30 us to follow a 0.36 V step, and the body effect on the pair held VOUT off by up to 45 mV meanwhile.
+
+### Start-up with the slow filters
+
+The two filters that the supply needs (bias 1 MOhm with 3 to 5 pF, well 100 kOhm) slowed start-up at ss to 45 to 55 us. The bias filter starts from VDD at each enable, so the tail is off until it discharges. XFILTERHOLD shorts most of the filter and XWELLHOLD ties the well to VDD until HOLD rises, 19 to 28 us after ENABLE. The hold went through these versions (start-up row, -40, 27 and 125 C):
+
+| Version | ss start-up (us) | ff start-up (us) | What went wrong |
+|---|---|---|---|
+| no hold | 45 to 55 | | tail off until the filter discharged |
+| switch gated by the 1 MOhm, 16 pF ramp | 43 to 46 | | VBP sits only 0.72 V below VDD at ss, -40 C, so the switch let go 10 us after enable |
+| ramp squared by inverters, nfet delay capacitor | 35.6 to 37.8 | | an nfet capacitor holds little charge below its threshold, so HOLD rose 8 us after ENABLE |
+| pfet capacitor with its well on VSS, XDELAYRESET | 16.7 to 18.7 | 45 to 50 | after the start's undershoot VG stood near VDD and the tail current near zero; the first stage needed 20 us to slew XDRIVE's gate back |
+| with a floor of L 40 in the bias leg | 14.5 to 21.9 | 34 to 38 | step overshoot 19.5 % at ff, 125 C (gain margin 4.8 dB) |
+| floor L 80, delay capacitor 32 pF | 15.2 to 28.5 | 21.2 to 26.8 | tt 24.1 to 32.9 us: the hold let go while the loop still settled after the undershoot at -40 C |
+| hold across eight of the ten filter units, dummy on the well switch (committed) | 20.7 to 22.9 | 20.9 to 23.6 | tt 23.6 to 26.7 us |
+
+With the hold released during the start's undershoot, the filter and the loop settle together slowly: VOUT then followed the filter's own settling, 3 mV off at 40 us. Leaving 200 kOhm of the filter in during the hold (about 1 us) keeps the tail current through the undershoot. The switches are small (w 2 and 1), and the well switch has a half-size dummy on HOLDB, because the charge they leave when they open disturbs VOUT (0.4 mV with a w 10 well switch). Longer or shorter delays were worse: 24 pF gave up to 35 us at tt, -40 C and 48 pF put the release itself in the window (up to 41.6 us at ss).
+
+### Enable
+
+EN reaches the trigger through one resistor unit with a diode clamp. The trigger's thresholds and hysteresis come from EN ramped over 1 ms up and down (enable_ramp bench); the held levels from the enable bench, each from the long-disabled state.
+
+| Corner | Upper / lower threshold (V) | Hysteresis (V) | Settle after the upper threshold (us) | Largest crowbar current (uA) | State error, running (%) |
+|---|---|---|---|---|---|
+| tt | 0.780 / 0.489 | 0.291 | 26.1 | 0.53 at 0.4 VDD | 0.27 |
+| ss | 0.756 / 0.419 | 0.337 | 14.9 | 0.13 at 0.5 VDD | 0.61 |
+| ff | 0.803 / 0.568 | 0.235 | 21.3 | 1.41 at 0.3 VDD (off, leakage included) | 0.41 |
+
+VOUT holds within 0.1 uV peak to peak at every level, and reads off (below 10 mV) at 0.3 and 0.4 of the supply and running at 0.5 and above. With EN low the IP draws 5.1 nA at tt, 3.8 nA at ss and 1.04 uA at ff, 125 C (supply bench), where VOUT sits at 2.1 mV through XOFF.
+
+### Supply ripple
+
+The ripple bench puts a 50 mV peak sine on the supply source behind its 10 Ohm, from the quiet operating point, and reads the mean of VOUT over its last 50 us against the quiet value; the psrr bench runs VOUT / VDD from 10 Hz to 10 MHz.
+
+| Corner | Shift at 100 kHz / 1 MHz / 2 MHz (K) | VOUT ripple, peak to peak (mV) | Rejection peak | At 10 Hz |
+|---|---|---|---|---|
+| tt | -0.205 / +0.079 / -0.019 | 146 / 34.1 / 2.9 | +7.3 dB at 562 kHz | -59.6 dB |
+| ss | -0.734 / +0.186 / -0.075 | 203 / 21.1 / 1.7 | +6.7 dB at 150 kHz | -48.5 dB |
+| ff | -0.072 / +0.036 / -0.008 | 104 / 52.9 / 4.5 | +9.6 dB at 596 kHz | -62.2 dB |
+
+The landed design read -4.6, -22.0 and -53.2 K at tt and -74 K at ss, 2 MHz (the issue's runs on the extraction). The cause, as found: the pair's gate-to-well capacitance, with the wells on VDD, coupled the ripple into VA and VB, whose impedances differ (about 5 and 16 kOhm), and the amplifier rectified the difference; the tail and the second-stage load saw the ripple across gate and source because the bias filter returned to VSS. With the wells on WELL and the filter returned to VDD the shift at 2 MHz is below 0.08 K at every corner.
+
+What remains is the gain from the supply to VOUT near the loop's crossover. Above the dominant pole the Miller loop holds VG to VSS, so MP1 to MP3 see the supply ripple across their VSG, and MP3 turns it into VOUT through R_out with a gain of about 5.8 (+15 dB); the loop takes only part of it out near crossover. At ss, 100 kHz VOUT carries 203 mV peak to peak, and the mean shifts by -0.73 K.
+
+Attempts on the rejection peak and the 100 kHz shift:
+
+| Attempt | Change | Result | Run |
+|---|---|---|---|
+| 1 | 10 pF MIM from VG to VDD | rejection worse, phase margin 56.8 degrees | scratch runs of an earlier helper |
+| 2 | the same with Rz of 7 units | phase margin 48.8 degrees | scratch runs of an earlier helper |
+| 3 | 4.93 pF from VDD into DIODE, feeding the supply forward | rejection peak +2.1 / +1.2 / +4.0 dB (tt / ss / ff), 100 kHz shift -0.20 / -0.68 / -0.10 K, step overshoot 19.3 % | scratch runs of an earlier helper |
+| 4 | MP3's gate behind a res_high_po filter with a pfet capacitor to VDD, bypassed until HOLD | see below; reverted | `signoff sim ... --schematic` on candidate netlists |
+
+Attempt 4 took the rejection peak to -18.7 dB at tt with 1 MOhm, and to -2.2 / -6.4 / -9.7 dB (ss / tt / ff) with 200 kOhm, but the mean shifted the wrong way: with 200 kOhm -1.09 K at ss, 100 kHz and -0.94 K at ff, 1 MHz, and the supply step took 35 us at ss (57 us with 400 kOhm). The loop holds the mean of MP2's current at the PTAT value; under ripple the convex mirror characteristic lifts the mean current, so the loop lowers the mean VSG. MP3 on VG itself reproduces MP2's mean current. Behind a filter it sees only the lowered mean VSG and reads cold. So MP3 must see the same VSG waveform as MP1 and MP2, and the rejection can only come from VG following VDD, which the margin does not allow (design review, finding 16). The rows ripple_shift and psrr_peak stay in `signoff/pending` with these figures.
 
 ## Noise
 
@@ -203,6 +289,18 @@ The locked row allows 0.2 K. A model that dropped the amplifier's offset would s
 | The analog configurations failed their rows while the three other blocks were listed as cells without layout. | A row in a configuration of kind analog wants every listed cell drawn. | Each lists its drawn block alone and brings the others in with `[spice] include`. |
 | A layout key with `parasitics = "c"` under `[library]` failed every run of `signoff/gotempsense.toml`. | It applied to the two blocks that have no layout. | The key sits in each drawn block's `[[cell]]` table. |
 | The offset test stopped with 'could not find a valid modelname' on the 64-finger pair. | Plain ngspice bins a multi-finger device on its whole W unless the kit's hsa compatibility mode is set, as signoff sets it. | The test writes a start-up file with `ngbehavior=hsa`. |
+| The ripple shift reached -48 K at tt, 2 MHz and -74 K at ss. | The pair's gate-to-well capacitance on VDD coupled ripple into VA and VB, whose impedances differ, and the tail and XSOURCE saw the ripple across gate and source through a filter returned to VSS. | Wells on WELL, filter returned to VDD (Supply ripple above). |
+| The falling supply step took 47.7 us at ss. | VG rose against the supply during the edge, the bias leg lost its current, and the 0.8 pF filter let the tail current follow it. | Filter capacitor pfet_01v8_lvt 100/10, 3 to 5 pF at its bias. |
+| VOUT stayed up to 45 mV off for 30 us after a rising step. | The 200 kOhm well filter was slow, and the body effect moved the pair. | 100 kOhm. |
+| Start-up at ss took 45 to 55 us with the slow filters. | The bias filter starts from VDD at each enable, which leaves the tail off. | The hold (Start-up with the slow filters above). |
+| A hold switch gated by the delay's RC ramp let go 10 us after enable at ss, -40 C. | It passes VBP, only 0.72 V below VDD there. | Two inverters square the ramp into HOLD. |
+| HOLD rose 8 us after ENABLE at ss, -40 C. | The nfet delay capacitor holds little charge below its threshold. | A pfet capacitor with its well on VSS, in accumulation from 0 V up. |
+| The re-enabled start took 33 us at ss, 125 C. | 50 us off left the delay a third charged. | XDELAYRESET empties it on DISABLE; ptat_amp gained the DISABLE port. |
+| The ff start-up took 45 to 50 us. | After the start's undershoot VG stood near VDD, the bias leg that hangs on it carried almost nothing, and the first stage slewed XDRIVE's gate back at a few nA. | A floor current in the bias leg, L 80 (L 40 cost 4 dB of gain margin at ff, 125 C). |
+| With EN low VOUT sat at 38 mV at ff, 125 C (the enable state row read 97 %). | MP3 leaks about 0.2 uA into R_out. | XOFF pulls VOUT to VSS on DISABLE (2.1 mV left). |
+| The start-up and loop benches passed a dead trigger. | Their EN source was named enable, the net of the blocks' internal ENABLE, so the ideal source drove ENABLE directly. | The bench source is enable_source. |
+| The ripple bench's drift figure read -8 K at 100 kHz while the shift was steady. | Its two halves held 2.5 periods each. | Two 20 us windows, whole periods at every ripple frequency, and a test at 100 kHz. |
+| An inverter of regular pfet_01v8 devices switched near 0.6 V at ss, -40 C, whatever its sizes. | The regular pfet's threshold there is about 1.1 V (a 1/1 device holds only 3 uA at VSG 1.3 V). | Noted; the delay's threshold is set with that in view. |
 
 Tries on the ss start-up before the Miller preset, each at ss, -40 C: a 1.5 times larger tail gave 39.8 us but cut the margin at ff, 125 C to 58.9 degrees and the gain margin to 6.9 dB; a faster bias filter gave 47.6 us; a shorter second-stage device gave no gain.
 
@@ -240,21 +338,12 @@ No row missed and no bench failed. The closest are the step overshoot of VG, 15.
 
 ## Open
 
-The corrected error at 125 C depends on the supply through MP3's headroom: with no mismatch at tt it is -0.69 K at 1.62 V, +0.05 K at 1.8 V and +0.17 K at 1.98 V (scratch runs on the schematic), and a review run put mean - 3 sigma over 300 samples at -3.15 K at 1.62 V. The locked error rows are judged at 1.8 V. Scratch runs with fewer degeneration units show the way out and its price:
+The rows ripple_shift and psrr_peak stay in `signoff/pending` after four recorded attempts (Supply ripple above). The rejection needs VG to follow VDD above the loop's dominant pole, which a VG-to-VDD capacitance gives only at the cost of the phase margin (design review, finding 16), and a filter on MP3's gate alone shifts the mean. A second stage referenced to VDD would hold VG to VDD at high frequencies, but the specification keeps the NMOS common-source second stage.
 
-| Degeneration units, mirror L | Error at 125 C, 1.62 / 1.8 / 1.98 V (K) | Error at -40 C, 1.8 V (K) | Phase margin at ff (deg) |
-|---|---|---|---|
-| 8, L 4.5 (committed) | -0.69 / +0.05 / +0.17 | +0.65 | 64.3 to 66.0 |
-| 6, L 4.5 | -0.84 / -0.33 / -0.23 | +0.96 | not run |
-| 6, L 6 | -0.09 / +0.33 / +0.41 | +0.47 | not run |
-| 5, L 5.5 | -0.45 / -0.06 / +0.02 | +0.77 | not run |
-| 4, L 6 | -0.45 / -0.13 / -0.06 | +0.82 | not run |
-| 4, L 6.5 | -0.24 / +0.06 / +0.13 | +0.68 | 46.1 to 49.2 |
-
-Less degeneration raises the mirrors' transconductance seen from VG, so the loop needs new compensation (its step overshoot reached 31 % at ff), and the mirror drift grows. That is left for a later change.
+The first release's supply dependence of the corrected error (R9) is mostly closed by the drain strings: with no mismatch at tt the error at 125 C is -0.35 K at 1.62 V, +0.06 K at 1.8 V and +0.14 K at 1.98 V (`signoff sim ... transfer --corner tt --schematic`).
 
 The stretch rows stay out of reach. The pnp XTI spread alone is 3 x 0.65 K = 1.95 K at 125 C, against 2.0 K, and the pnp base-current flicker noise is 60 % of the output noise power (0.039 K of 0.051 K), against 0.04 K.
 
 VOUT rises close to VDD for a few microseconds at each start, because the start-up leg pulls VG low. The start-up bench prints it as overshoot.
 
-With EN low the IP draws 5.7 nA at tt (`signoff run signoff/gotempsense.toml`) and 1.08 uA at ff, 125 C (`signoff sim ... supply --corner ff`, schematic), where the large lvt mirrors and the pair, whose wells now sit on VDD, leak. Only the tt figure is bounded, by the project's own row.
+ptat_amp is 56,708 um2 against the plan's 50,000 um2: the well filter, the delay and its capacitor, the floor and the hold switches added two rows and a resistor column. The macro's budget of 0.09 mm2 is judged with the top cell in the next issue.
