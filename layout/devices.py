@@ -301,16 +301,19 @@ def series_links(units, first="top"):
 
 
 # res_high_po units in series, joined head to head in met1, bodies running up from y. The string
-# starts on the bottom head of the first unit; gives the centres of its two end pads.
+# starts on the bottom head of the first unit; gives a pad centre for each of its count + 1 nodes,
+# node k lying between units k and k + 1, on the top heads for odd k and the bottom heads for even k.
 def res_string(cell, x, y, count, width, length):
     units = res_high_po(cell, x, y + length / 2, count, width, length)
     links, end = series_links(units)
+    pads = [units[0].bottom]
     for side, first, second in links:
         if side == "top":
             rect(cell, MET1, first.top[0], first.top[3] - 0.3, second.top[2], first.top[3])
         else:
             rect(cell, MET1, first.bottom[0], first.bottom[1], second.bottom[2], first.bottom[1] + 0.3)
-    pads = [units[0].bottom, getattr(units[-1], end)]
+        pads.append(getattr(first, side))
+    pads.append(getattr(units[-1], end))
     return [((pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2) for pad in pads]
 
 

@@ -50,12 +50,14 @@ FILTER_CAP_FINGERS = 10
 FILTER_HOLD_WIDTH = 1.0
 FILTER_HOLD_LENGTH = 0.5
 
-# well filter capacitor, well hold switch, its delay capacitor and reset
+# well filter capacitor, well hold switch and its dummy, its delay capacitor and reset
 WELL_CAP_WIDTH = 40.0
 WELL_CAP_LENGTH = 16.0
 WELL_CAP_FINGERS = 2
 WELL_HOLD_WIDTH = 2.0
 WELL_HOLD_LENGTH = 0.5
+WELL_DUMMY_WIDTH = 1.0
+WELL_DUMMY_LENGTH = 0.5
 DELAY_CAP_WIDTH = 240.0
 DELAY_CAP_LENGTH = 16.0
 DELAY_CAP_FINGERS = 12
@@ -77,6 +79,7 @@ ENABLEN_LENGTH = 0.5
 # res_high_po strings as units, width and length
 BIAS_RESISTOR = (16, 0.35, 6.3)
 FILTER_RESISTOR = (10, 0.35, 100.0)
+FILTER_HOLD_TAP = 8
 TAIL_RESISTOR = (1, 0.69, 6.5)
 NULL_RESISTOR = (5, 0.35, 28.0)
 WELL_RESISTOR = (1, 0.35, 100.0)
@@ -98,7 +101,7 @@ MIM_GAP = 2.0
 
 # nets that leave their row, in riser order, VG next to the capacitor's bottom plate
 SPINE = ["STAGE1", "DIODE", "TAIL", "WELL", "VDD", "VSS", "DISABLE", "HOLD", "HOLDB", "WELLGATE", "ENABLE",
-         "BIASSOURCE", "BIAS", "VBP", "VBPFILTER", "FOOT", "NULLSTART", "MILLER", "VG"]
+         "BIASSOURCE", "BIAS", "VBP", "FILTERTAP8", "VBPFILTER", "FOOT", "NULLSTART", "MILLER", "VG"]
 
 # nets joining the two pair rows beyond their right end
 PAIR_SPINE = ["WELL", "TAIL", "DIODE", "STAGE1", "VA", "VB"]
@@ -209,14 +212,23 @@ def interdigitated(row, order, width, length, drains, gates, common, lvt=False):
     row.mos(width, length, strips + [common], fingers + [common], lvt)
 
 
-# res_high_po strings side by side from x, standing on y, both ends on the buses of one side of row
+# res_high_po strings side by side from x, standing on y, both ends and any taps on the buses of one
+# side of row
 def stand(cell, row, side, x, y, strings):
-    for (count, width, length), nets in strings:
+    for (count, width, length), nets, taps in strings:
         # a lone narrow unit's rpm is widened on both sides
         widen = max(0.0, (RPM_WIDTH - width) / 2 - RPM_ENCLOSURE) if count == 1 else 0.0
         x += widen + RPM_ENCLOSURE + width / 2
-        start, end = res_string(cell, x, y, count, width, length)
+        nodes = res_string(cell, x, y, count, width, length)
+        start, end = nodes[0], nodes[-1]
         row.connect(side, *start, nets[0])
+
+        # taps on the lower heads only, next to the row's buses
+        for node, net in taps.items():
+            if node % 2:
+                raise SystemExit(f"ptat_amp: tap {net} lies on the far heads of its string")
+            row.connect(side, *nodes[node], net)
+
         if count % 2 == 0:
             row.connect(side, *end, nets[1])
         else:
@@ -275,8 +287,8 @@ def main(path):
     # Slot the bias row's bus bands between those of the nfet rows, since buses from both sides end
     # on the same risers.
     print("ptat_amp: bias row")
-    bottom = ["VDD", "BIAS", "BIASSOURCE", "VBP", "TAIL", "TAILSOURCE", "VG", "MILLER", "VBPFILTER", "WELL",
-              "ENABLE", "WELLGATE"]
+    bottom = ["VDD", "BIAS", "BIASSOURCE", "VBP", "TAIL", "TAILSOURCE", "VG", "MILLER", "VBPFILTER", "FILTERTAP8",
+              "WELL", "ENABLE", "WELLGATE"]
     top = ["VG", "VBP", "VBPFILTER", "ENABLE", "VDD", "BIASSOURCE", "NULLSTART", "MILLER"]
     bias = Row(cell, "bias", right_x0, first.band("up")[0] - BAND_GAP - len(bottom) * BUS_PITCH, bottom, top,
                BIASP_WIDTH / BIASP_FINGERS, "p", "VDD", well=True)
@@ -316,17 +328,18 @@ def main(path):
     # bias floor, hold switches and the hold inverters' pfets under the filter capacitor, their buses
     # between the delay row's
     print("ptat_amp: hold row")
-    bottom = ["VDD", "BIAS", "VBP", "VBPFILTER", "WELL", "HOLDB", "HOLD"]
+    bottom = ["VDD", "BIAS", "VBP", "FILTERTAP8", "WELL", "HOLDB", "HOLD"]
     top = ["DISABLE", "HOLD", "WELLGATE", "HOLDB"]
-    height = max(FLOOR_WIDTH, FILTER_HOLD_WIDTH, WELL_HOLD_WIDTH, HOLD_FIRST[0], HOLD_SECOND[0])
+    height = max(FLOOR_WIDTH, FILTER_HOLD_WIDTH, WELL_HOLD_WIDTH, WELL_DUMMY_WIDTH, HOLD_FIRST[0], HOLD_SECOND[0])
     hold_y1 = delay.band("up")[0] - BAND_GAP
     hold = Row(cell, "hold", right_x0, hold_y1 - Row.span(bottom, top, height), bottom, top, height, "p", "VDD",
                well=True)
     # four gates in series on one diffusion, the stripes between them wired to nothing else
     hold.mos(FLOOR_WIDTH, FLOOR_LENGTH, ["BIAS"] + [None] * (FLOOR_FINGERS - 1) + ["VDD"],
              ["DISABLE"] * FLOOR_FINGERS)
-    hold.mos(FILTER_HOLD_WIDTH, FILTER_HOLD_LENGTH, ["VBP", "VBPFILTER"], ["HOLD"], lvt=True)
+    hold.mos(FILTER_HOLD_WIDTH, FILTER_HOLD_LENGTH, ["VBP", "FILTERTAP8"], ["HOLD"], lvt=True)
     hold.mos(WELL_HOLD_WIDTH, WELL_HOLD_LENGTH, ["WELL", "VDD"], ["HOLD"], lvt=True)
+    hold.mos(WELL_DUMMY_WIDTH, WELL_DUMMY_LENGTH, ["WELL", "WELL"], ["HOLDB"], lvt=True)
     hold.mos(HOLD_FIRST[0], HOLD_FIRST[2], ["HOLDB", "VDD"], ["WELLGATE"])
     hold.mos(HOLD_SECOND[0], HOLD_SECOND[2], ["HOLD", "VDD"], ["HOLDB"])
     hold.close_well()
@@ -359,11 +372,12 @@ def main(path):
     # the long strings and the tail unit in a column right of both, on its lower buses.
     print("ptat_amp: resistor strings")
     end = stand(cell, bias, "up", max(pair_risers.values()) + RISER_WIDTH / 2 + 1.0, bias.y1 + 0.5 + RES_HEAD,
-                ((BIAS_RESISTOR, ("VDD", "BIASSOURCE")), (NULL_RESISTOR, ("NULLSTART", "MILLER"))))
-    stand(cell, bias, "down", max(bias.cursor, end), string_base, ((FILTER_RESISTOR, ("VBP", "VBPFILTER")),
-                                                                   (TAIL_RESISTOR, ("TAILSOURCE", "VDD")),
-                                                                   (WELL_RESISTOR, ("VDD", "WELL")),
-                                                                   (DELAY_RESISTOR, ("ENABLE", "WELLGATE"))))
+                ((BIAS_RESISTOR, ("VDD", "BIASSOURCE"), {}), (NULL_RESISTOR, ("NULLSTART", "MILLER"), {})))
+    stand(cell, bias, "down", max(bias.cursor, end), string_base,
+          ((FILTER_RESISTOR, ("VBP", "VBPFILTER"), {FILTER_HOLD_TAP: "FILTERTAP8"}),
+           (TAIL_RESISTOR, ("TAILSOURCE", "VDD"), {}),
+           (WELL_RESISTOR, ("VDD", "WELL"), {}),
+           (DELAY_RESISTOR, ("ENABLE", "WELLGATE"), {})))
 
     # Join the pair rows through risers beyond their right end, and bring the spine up to the lower
     # buses of the first row only, so that no riser crosses the pair's gates.
