@@ -44,9 +44,11 @@ VBP_LENGTH = 4.0
 TAIL_WIDTH = 40.0
 TAIL_LENGTH = 4.0
 TAIL_FINGERS = 2
+# Draw the filter capacitor as eight fingers, not the schematic's ten, so that its row ends inside
+# the resistor column; LVS merges the fingers.
 FILTER_CAP_WIDTH = 100.0
 FILTER_CAP_LENGTH = 10.0
-FILTER_CAP_FINGERS = 10
+FILTER_CAP_FINGERS = 8
 FILTER_HOLD_WIDTH = 1.0
 FILTER_HOLD_LENGTH = 0.5
 
@@ -58,9 +60,11 @@ WELL_HOLD_WIDTH = 2.0
 WELL_HOLD_LENGTH = 0.5
 WELL_DUMMY_WIDTH = 1.0
 WELL_DUMMY_LENGTH = 0.5
+# Draw the delay capacitor as fourteen fingers, not twelve, to fill its row up to the spine and lower
+# it; 240/14 um snaps to the grid within 0.1 %.
 DELAY_CAP_WIDTH = 240.0
 DELAY_CAP_LENGTH = 16.0
-DELAY_CAP_FINGERS = 12
+DELAY_CAP_FINGERS = 14
 DELAY_RESET_WIDTH = 1.0
 DELAY_RESET_LENGTH = 0.5
 
@@ -98,6 +102,7 @@ ROW_GAP = 1.2
 BAND_GAP = 0.3
 STRING_GAP = 1.5
 MIM_GAP = 2.0
+WELL_SPACE = 1.27
 
 # nets that leave their row, in riser order, VG next to the capacitor's bottom plate
 SPINE = ["STAGE1", "DIODE", "TAIL", "WELL", "VDD", "VSS", "DISABLE", "HOLD", "HOLDB", "WELLGATE", "ENABLE",
@@ -316,7 +321,8 @@ def main(path):
                    ["VBPFILTER"] * FILTER_CAP_FINGERS, lvt=True)
     filter_row.close_well()
 
-    # delay capacitor under the nfet rows, a pfet in accumulation in an n-well of its own on VSS
+    # delay capacitor under the nfet rows and the spine, a pfet in accumulation in an n-well of its own
+    # on VSS
     print("ptat_amp: delay capacitor row")
     buses = (["VSS"], ["WELLGATE"])
     finger = DELAY_CAP_WIDTH / DELAY_CAP_FINGERS
@@ -324,6 +330,8 @@ def main(path):
     delay = Row(cell, "delay", 0, delay_y1 - Row.span(*buses, finger), *buses, finger, "p", "VSS", well=True)
     delay.mos(finger, DELAY_CAP_LENGTH, ["VSS"] * (DELAY_CAP_FINGERS + 1), ["WELLGATE"] * DELAY_CAP_FINGERS)
     delay.close_well()
+    if delay.right + 2 * WELL_ENCLOSURE + WELL_SPACE > right_x0:
+        raise SystemExit("ptat_amp: the delay capacitor's well reaches the hold row's")
 
     # bias floor, hold switches and the hold inverters' pfets under the filter capacitor, their buses
     # between the delay row's
