@@ -60,11 +60,11 @@ WELL_HOLD_WIDTH = 2.0
 WELL_HOLD_LENGTH = 0.5
 WELL_DUMMY_WIDTH = 1.0
 WELL_DUMMY_LENGTH = 0.5
-# Draw the delay capacitor as fourteen fingers, not twelve, to fill its row up to the spine and lower
-# it; 240/14 um snaps to the grid within 0.1 %.
+# Draw the delay capacitor as fifteen fingers of 16 um, not twelve of 20, to fill its row under the
+# spine and lower it; the hold row moves right to keep its well clear.
 DELAY_CAP_WIDTH = 240.0
 DELAY_CAP_LENGTH = 16.0
-DELAY_CAP_FINGERS = 14
+DELAY_CAP_FINGERS = 15
 DELAY_RESET_WIDTH = 1.0
 DELAY_RESET_LENGTH = 0.5
 
@@ -98,7 +98,7 @@ BUS_WIDTH = 0.4
 BUS_PITCH = 0.7
 RISER_WIDTH = 0.5
 RISER_PITCH = 1.0
-ROW_GAP = 1.2
+ROW_GAP = 0.3
 BAND_GAP = 0.3
 STRING_GAP = 1.5
 MIM_GAP = 2.0
@@ -330,8 +330,6 @@ def main(path):
     delay = Row(cell, "delay", 0, delay_y1 - Row.span(*buses, finger), *buses, finger, "p", "VSS", well=True)
     delay.mos(finger, DELAY_CAP_LENGTH, ["VSS"] * (DELAY_CAP_FINGERS + 1), ["WELLGATE"] * DELAY_CAP_FINGERS)
     delay.close_well()
-    if delay.right + 2 * WELL_ENCLOSURE + WELL_SPACE > right_x0:
-        raise SystemExit("ptat_amp: the delay capacitor's well reaches the hold row's")
 
     # bias floor, hold switches and the hold inverters' pfets under the filter capacitor, their buses
     # between the delay row's
@@ -340,7 +338,8 @@ def main(path):
     top = ["DISABLE", "HOLD", "WELLGATE", "HOLDB"]
     height = max(FLOOR_WIDTH, FILTER_HOLD_WIDTH, WELL_HOLD_WIDTH, WELL_DUMMY_WIDTH, HOLD_FIRST[0], HOLD_SECOND[0])
     hold_y1 = delay.band("up")[0] - BAND_GAP
-    hold = Row(cell, "hold", right_x0, hold_y1 - Row.span(bottom, top, height), bottom, top, height, "p", "VDD",
+    hold_x0 = max(right_x0, delay.right + 2 * WELL_ENCLOSURE + WELL_SPACE)
+    hold = Row(cell, "hold", hold_x0, hold_y1 - Row.span(bottom, top, height), bottom, top, height, "p", "VDD",
                well=True)
     # four gates in series on one diffusion, the stripes between them wired to nothing else
     hold.mos(FLOOR_WIDTH, FLOOR_LENGTH, ["BIAS"] + [None] * (FLOOR_FINGERS - 1) + ["VDD"],
