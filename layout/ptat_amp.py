@@ -258,18 +258,14 @@ def main(path):
     library = gdstk.Library("ptat_amp")
     cell = library.new_cell("ptat_amp")
 
-    # load mirror, second-stage driver, delay reset and the hold inverters' nfets
+    # load mirror and second-stage driver
     print("ptat_amp: nfet rows")
     load = (LOAD_WIDTH / LOAD_FINGERS, LOAD_LENGTH, {"A": "DIODE", "B": "STAGE1"}, {"A": "DIODE", "B": "DIODE"}, "VSS")
-    first = Row(cell, "load_first", 0, 0, ["VSS", "DIODE", "STAGE1", "VG", "FOOT", "WELLGATE", "HOLDB", "HOLD"],
-                ["DIODE", "STAGE1", "VSS", "DISABLE", "WELLGATE", "HOLDB"],
+    first = Row(cell, "load_first", 0, 0, ["VSS", "DIODE", "STAGE1", "VG", "FOOT"], ["DIODE", "STAGE1", "VSS"],
                 max(LOAD_WIDTH / LOAD_FINGERS, DRIVE_WIDTH / DRIVE_FINGERS), "n", "VSS")
     interdigitated(first, interleave(LOAD_FINGERS, LOAD_ROWS, 0), *load)
     first.mos(DRIVE_WIDTH / DRIVE_FINGERS, DRIVE_LENGTH, alternate("FOOT", "VG", DRIVE_FINGERS),
               ["STAGE1"] * DRIVE_FINGERS)
-    first.mos(DELAY_RESET_WIDTH, DELAY_RESET_LENGTH, ["WELLGATE", "VSS"], ["DISABLE"])
-    first.mos(HOLD_FIRST[1], HOLD_FIRST[2], ["HOLDB", "VSS"], ["WELLGATE"])
-    first.mos(HOLD_SECOND[1], HOLD_SECOND[2], ["HOLD", "VSS"], ["HOLDB"])
     first.close_well()
 
     second = Row(cell, "load_second", 0, first.y1 + ROW_GAP,
@@ -321,6 +317,21 @@ def main(path):
                    ["VBPFILTER"] * FILTER_CAP_FINGERS, lvt=True)
     filter_row.close_well()
 
+    # Put the delay reset and the hold inverters' nfets right of the filter capacitor, their buses
+    # between the first nfet row's lower buses and the filter capacitor's gate bus.
+    print("ptat_amp: hold nfet row")
+    bottom = ["VSS", "WELLGATE", "HOLDB", "HOLD"]
+    top = ["DISABLE", "WELLGATE", "HOLDB"]
+    height = max(DELAY_RESET_WIDTH, HOLD_FIRST[1], HOLD_SECOND[1])
+    switch_y0 = first.band("down")[1] + BAND_GAP
+    if switch_y0 + Row.span(bottom, top, height) > filter_row.band("up")[0] - BAND_GAP:
+        raise SystemExit("ptat_amp: the hold nfet row's buses meet the filter capacitor's")
+    switches = Row(cell, "hold_nfet", filter_row.cursor, switch_y0, bottom, top, height, "n", "VSS")
+    switches.mos(DELAY_RESET_WIDTH, DELAY_RESET_LENGTH, ["WELLGATE", "VSS"], ["DISABLE"])
+    switches.mos(HOLD_FIRST[1], HOLD_FIRST[2], ["HOLDB", "VSS"], ["WELLGATE"])
+    switches.mos(HOLD_SECOND[1], HOLD_SECOND[2], ["HOLD", "VSS"], ["HOLDB"])
+    switches.close_well()
+
     # delay capacitor under the nfet rows and the spine, a pfet in accumulation in an n-well of its own
     # on VSS
     print("ptat_amp: delay capacitor row")
@@ -352,9 +363,9 @@ def main(path):
     hold.close_well()
 
     # check that no bus band left of the spine meets one right of it
-    rows = [first, second, bias, filter_row, delay, hold]
+    rows = [first, second, bias, filter_row, switches, delay, hold]
     for left in (first, second, delay):
-        for right in (bias, filter_row, hold):
+        for right in (bias, filter_row, switches, hold):
             if not all(apart(left.band(a), right.band(b)) for a in ("down", "up") for b in ("down", "up")):
                 raise SystemExit(f"ptat_amp: the buses of rows {left.name} and {right.name} meet on the spine")
 
