@@ -104,6 +104,13 @@ STRING_GAP = 1.5
 MIM_GAP = 2.0
 WELL_SPACE = 1.27
 
+# clearances inside a row, from the lower buses to the tap, the tap to the diffusion, the diffusion
+# to the upper tap over the gate heads, and that tap to the upper buses
+BAND_TAP = 0.5
+TAP_DIFFUSION = 0.4
+HEAD_TAP = 0.8
+TAP_BAND = 0.45
+
 # nets that leave their row, in riser order, VG next to the capacitor's bottom plate
 SPINE = ["STAGE1", "DIODE", "TAIL", "WELL", "VDD", "VSS", "DISABLE", "HOLD", "HOLDB", "WELLGATE", "ENABLE",
          "BIASSOURCE", "BIAS", "VBP", "FILTERTAP8", "VBPFILTER", "FOOT", "NULLSTART", "MILLER", "VG"]
@@ -122,10 +129,10 @@ class Row:
         self.bus = {}
         for index, net in enumerate(bottom):
             self.bus[("down", net)] = y0 + BUS_WIDTH / 2 + index * BUS_PITCH
-        self.tap_bottom = y0 + len(bottom) * BUS_PITCH + 0.5
-        self.y_diff = self.tap_bottom + TAP_WIDTH + 0.6
-        self.tap_top = self.y_diff + height + 1.0
-        self.base = self.tap_top + TAP_WIDTH + 0.7
+        self.tap_bottom = y0 + len(bottom) * BUS_PITCH + BAND_TAP
+        self.y_diff = self.tap_bottom + TAP_WIDTH + TAP_DIFFUSION
+        self.tap_top = self.y_diff + height + HEAD_TAP
+        self.base = self.tap_top + TAP_WIDTH + TAP_BAND
         for index, net in enumerate(top):
             self.bus[("up", net)] = self.base + BUS_WIDTH / 2 + index * BUS_PITCH
         self.y1 = self.base + len(top) * BUS_PITCH
@@ -135,11 +142,12 @@ class Row:
     # height from the lowest bus to the highest, to place a row by its top
     @staticmethod
     def span(bottom, top, height):
-        return (len(bottom) + len(top)) * BUS_PITCH + 0.5 + 2 * TAP_WIDTH + 0.6 + height + 1.0 + 0.7
+        return ((len(bottom) + len(top)) * BUS_PITCH + BAND_TAP + 2 * TAP_WIDTH + TAP_DIFFUSION + height + HEAD_TAP
+                + TAP_BAND)
 
     # lowest and highest edge of the buses on one side
     def band(self, side):
-        return (self.y0, self.tap_bottom - 0.5) if side == "down" else (self.base, self.y1)
+        return (self.y0, self.tap_bottom - BAND_TAP) if side == "down" else (self.base, self.y1)
 
     # met1 from a contact at height y to the bus of net, side "down" or "up"
     def connect(self, side, x, y, net, width=0.34):
