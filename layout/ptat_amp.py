@@ -160,7 +160,7 @@ class Row:
         via(self.cell, "met1", "met2", x - pad, bus - 0.175, x + pad, bus + 0.175)
         self.links.append((side, net, x))
 
-    # one diffusion with a finger per gate net, strips naming each source or drain stripe's net or None
+    # one diffusion with a finger per gate net or None, strips naming each source or drain stripe's net or None
     def mos(self, width, length, strips, gates, lvt=False, source_drain=SOURCE_DRAIN):
         if len(strips) != len(gates) + 1:
             raise SystemExit(f"ptat_amp: {len(gates)} gates need {len(gates) + 1} strips in row {self.name}")
@@ -171,8 +171,21 @@ class Row:
             if net:
                 self.connect("down", (left + right) / 2, top, net, source_drain)
         for (left, right), net in zip(island.gates, gates):
-            self.connect("up", (left + right) / 2, top + 0.32, net)
+            if net:
+                self.connect("up", (left + right) / 2, top + 0.32, net)
         self.cursor = island.x1 + DEVICE_GAP
+        return island
+
+    # Tie a gate's head to the stripe beside it in met1, running up the stripe and along the head row
+    # 0.205 um above the diffusion, clear of the other stripes' met1.
+    def tie(self, island, width, gate, strip):
+        top = self.y_diff + width
+        (left, right), (strip_left, strip_right) = island.gates[gate], island.source_drain[strip]
+        rect(self.cell, MET1, strip_left, top - 0.05, strip_right, top + 0.435)
+        if strip_left < left:
+            rect(self.cell, MET1, strip_left, top + 0.205, right - 0.02, top + 0.435)
+        else:
+            rect(self.cell, MET1, left + 0.02, top + 0.205, strip_right, top + 0.435)
 
     # tap strips along the devices so far, joined at both ends and strapped to the tap net
     def close_well(self):
@@ -216,13 +229,16 @@ def interleave(fingers, rows, row):
     return [pattern[index % 4] for index in range(fingers // rows)]
 
 
-# a dummy at each end, between them two-finger units that share their outer stripes on common
+# A dummy at each end, its gate tied to its outer stripe, and between them two-finger units that share
+# their outer stripes on common.
 def interdigitated(row, order, width, length, drains, gates, common, lvt=False):
-    strips, fingers = [common, common], [common]
+    strips, fingers = [common, common], [None]
     for unit in order:
         strips += [drains[unit], common]
         fingers += [gates[unit]] * 2
-    row.mos(width, length, strips + [common], fingers + [common], lvt)
+    island = row.mos(width, length, strips + [common], fingers + [None], lvt)
+    row.tie(island, width, 0, 0)
+    row.tie(island, width, len(fingers), len(fingers) + 1)
 
 
 # res_high_po strings side by side from x, standing on y, both ends and any taps on the buses of one
@@ -253,9 +269,15 @@ def stand(cell, row, side, x, y, strings):
     return x
 
 
-# two bus bands at least BAND_GAP apart, give or take rounding
-def apart(first, second):
-    return first[1] + BAND_GAP <= second[0] + 1e-6 or second[1] + BAND_GAP <= first[0] + 1e-6
+# Find two buses, of a row left of the spine and one right of it, that come closer than BAND_GAP and
+# do not end on their risers in order, the left one's first. Buses right of the spine with no riser
+# start at start.
+def crossing(left, right, risers, start):
+    for (_, net), y in left.bus.items():
+        for (_, other), y_other in right.bus.items():
+            if abs(y - y_other) < BUS_WIDTH + BAND_GAP - 1e-6 and risers[net] >= risers.get(other, start):
+                return net, other
+    return None
 
 
 def alternate(first, second, fingers):
@@ -269,7 +291,7 @@ def main(path):
     # load mirror and second-stage driver
     print("ptat_amp: nfet rows")
     load = (LOAD_WIDTH / LOAD_FINGERS, LOAD_LENGTH, {"A": "DIODE", "B": "STAGE1"}, {"A": "DIODE", "B": "DIODE"}, "VSS")
-    first = Row(cell, "load_first", 0, 0, ["VSS", "DIODE", "STAGE1", "VG", "FOOT"], ["DIODE", "STAGE1", "VSS"],
+    first = Row(cell, "load_first", 0, 0, ["VSS", "DIODE", "STAGE1", "VG", "FOOT"], ["DIODE", "STAGE1"],
                 max(LOAD_WIDTH / LOAD_FINGERS, DRIVE_WIDTH / DRIVE_FINGERS), "n", "VSS")
     interdigitated(first, interleave(LOAD_FINGERS, LOAD_ROWS, 0), *load)
     first.mos(DRIVE_WIDTH / DRIVE_FINGERS, DRIVE_LENGTH, alternate("FOOT", "VG", DRIVE_FINGERS),
@@ -278,7 +300,7 @@ def main(path):
 
     second = Row(cell, "load_second", 0, first.y1 + ROW_GAP,
                  ["VSS", "DIODE", "STAGE1", "BIAS", "VBP", "NULLSTART", "FOOT"],
-                 ["DIODE", "VSS", "BIAS", "ENABLE", "WELL"],
+                 ["DIODE", "BIAS", "ENABLE", "WELL"],
                  max(LOAD_WIDTH / LOAD_FINGERS, WELL_CAP_WIDTH / WELL_CAP_FINGERS), "n", "VSS")
     interdigitated(second, interleave(LOAD_FINGERS, LOAD_ROWS, 1), *load)
     second.mos(BIASN_WIDTH, BIASN_LENGTH, ["BIAS", "VSS", "VBP"], ["BIAS", "BIAS"])
@@ -370,19 +392,21 @@ def main(path):
     hold.mos(HOLD_SECOND[0], HOLD_SECOND[2], ["HOLD", "VDD"], ["HOLDB"])
     hold.close_well()
 
-    # check that no bus band left of the spine meets one right of it
+    # check that no bus left of the spine meets one right of it
     rows = [first, second, bias, filter_row, switches, delay, hold]
     for left in (first, second, delay):
         for right in (bias, filter_row, switches, hold):
-            if not all(apart(left.band(a), right.band(b)) for a in ("down", "up") for b in ("down", "up")):
-                raise SystemExit(f"ptat_amp: the buses of rows {left.name} and {right.name} meet on the spine")
+            clash = crossing(left, right, risers, right_x0)
+            if clash:
+                raise SystemExit(f"ptat_amp: bus {clash[0]} of row {left.name} meets bus {clash[1]} of row "
+                                 f"{right.name} on the spine")
 
     # input pair above, the two rows in wells of their own on WELL
     print("ptat_amp: input pair")
     base = max(second.y1, bias.y1) + ROW_GAP
     pairs = []
     for index in range(PAIR_ROWS):
-        row = Row(cell, f"pair{index}", 0, base, ["WELL", "TAIL", "DIODE", "STAGE1"], ["VA", "VB", "TAIL"],
+        row = Row(cell, f"pair{index}", 0, base, ["WELL", "TAIL", "DIODE", "STAGE1"], ["VA", "VB"],
                   PAIR_WIDTH / PAIR_FINGERS, "p", "WELL", well=True)
         interdigitated(row, interleave(PAIR_FINGERS, PAIR_ROWS, index), PAIR_WIDTH / PAIR_FINGERS, PAIR_LENGTH,
                        {"A": "DIODE", "B": "STAGE1"}, {"A": "VA", "B": "VB"}, "TAIL", lvt=True)
