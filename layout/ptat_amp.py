@@ -98,18 +98,19 @@ BUS_WIDTH = 0.4
 BUS_PITCH = 0.7
 RISER_WIDTH = 0.5
 RISER_PITCH = 1.0
-ROW_GAP = 0.3
+ROW_GAP = 0.0
 BAND_GAP = 0.3
 STRING_GAP = 1.5
 MIM_GAP = 2.0
 WELL_SPACE = 1.27
+MIM_CLEARANCE = 0.5
 
 # clearances inside a row, from the lower buses to the tap, the tap to the diffusion, the diffusion
 # to the upper tap over the gate heads, and that tap to the upper buses
 BAND_TAP = 0.5
-TAP_DIFFUSION = 0.4
-HEAD_TAP = 0.8
-TAP_BAND = 0.45
+TAP_DIFFUSION = 0.35
+HEAD_TAP = 0.65
+TAP_BAND = 0.3
 
 # nets that leave their row, in riser order, VG next to the capacitor's bottom plate
 SPINE = ["STAGE1", "DIODE", "TAIL", "WELL", "VDD", "VSS", "DISABLE", "HOLD", "HOLDB", "WELLGATE", "ENABLE",
@@ -315,33 +316,11 @@ def main(path):
     risers = {net: spine + index * RISER_PITCH for index, net in enumerate(SPINE)}
     right_x0 = max(risers.values()) + RISER_WIDTH / 2 + 1.0
 
-    # Slot the bias row's bus bands between those of the nfet rows, since buses from both sides end
-    # on the same risers.
-    print("ptat_amp: bias row")
-    bottom = ["VDD", "BIAS", "BIASSOURCE", "VBP", "TAIL", "TAILSOURCE", "VG", "MILLER", "VBPFILTER", "FILTERTAP8",
-              "WELL", "ENABLE", "WELLGATE"]
-    top = ["VG", "VBP", "VBPFILTER", "ENABLE", "VDD", "BIASSOURCE", "NULLSTART", "MILLER"]
-    bias = Row(cell, "bias", right_x0, first.band("up")[0] - BAND_GAP - len(bottom) * BUS_PITCH, bottom, top,
-               BIASP_WIDTH / BIASP_FINGERS, "p", "VDD", well=True)
-    bias.mos(SWITCHP_WIDTH, SWITCHP_LENGTH, ["VG", "VDD", "MILLER"], ["ENABLE", "ENABLE"])
-    bias.mos(BIASP_WIDTH / BIASP_FINGERS, BIASP_LENGTH, alternate("BIASSOURCE", "BIAS", BIASP_FINGERS),
-             ["VG"] * BIASP_FINGERS, lvt=True)
-    bias.mos(VBP_WIDTH, VBP_LENGTH, ["VDD", "VBP"], ["VBP"], lvt=True)
-    bias.mos(TAIL_WIDTH / TAIL_FINGERS, TAIL_LENGTH, alternate("TAILSOURCE", "TAIL", TAIL_FINGERS),
-             ["VBPFILTER"] * TAIL_FINGERS, lvt=True)
-    bias.mos(SOURCE_WIDTH / SOURCE_FINGERS, SOURCE_LENGTH, alternate("VDD", "VG", SOURCE_FINGERS),
-             ["VBPFILTER"] * SOURCE_FINGERS, lvt=True)
-    bias.close_well()
-
-    # Hang the filter capacitor under the bias row, its buses below those of the first nfet row and
-    # its top clear of the resistor heads that stand on the bias row's lower buses.
+    # filter capacitor under the bias row, its buses below those of the first nfet row
     print("ptat_amp: filter capacitor row")
-    string_base = bias.band("down")[0] - 0.5
     buses = (["VDD"], ["VBPFILTER"])
     finger = FILTER_CAP_WIDTH / FILTER_CAP_FINGERS
     filter_y0 = first.band("down")[0] - BAND_GAP - len(buses[0]) * BUS_PITCH
-    if filter_y0 + Row.span(*buses, finger) > string_base - RES_HEAD - 1.0:
-        raise SystemExit("ptat_amp: the filter capacitor row reaches the resistor heads")
     filter_row = Row(cell, "filter", right_x0, filter_y0, *buses, finger, "p", "VDD", well=True)
     filter_row.mos(finger, FILTER_CAP_LENGTH, ["VDD"] * (FILTER_CAP_FINGERS + 1),
                    ["VBPFILTER"] * FILTER_CAP_FINGERS, lvt=True)
@@ -391,6 +370,32 @@ def main(path):
     hold.mos(HOLD_FIRST[0], HOLD_FIRST[2], ["HOLDB", "VDD"], ["WELLGATE"])
     hold.mos(HOLD_SECOND[0], HOLD_SECOND[2], ["HOLD", "VDD"], ["HOLDB"])
     hold.close_well()
+
+    # Slot the bias row's lower buses under the first nfet row's upper buses, since buses from both
+    # sides end on the same risers, or higher, to leave the Miller capacitor room below its devices.
+    print("ptat_amp: bias row")
+    bottom = ["VDD", "BIAS", "BIASSOURCE", "VBP", "TAIL", "TAILSOURCE", "VG", "MILLER", "VBPFILTER", "FILTERTAP8",
+              "WELL", "ENABLE", "WELLGATE"]
+    top = ["VG", "VBP", "VBPFILTER", "ENABLE", "VDD", "BIASSOURCE", "NULLSTART", "MILLER"]
+    slot = first.band("up")[0] - BAND_GAP - len(bottom) * BUS_PITCH
+    mim_top = min(hold.y0, delay.y0) + 2 * MIM_PLATE + MILLER_SIDE
+    bias_y0 = max(slot, mim_top + MIM_CLEARANCE - len(bottom) * BUS_PITCH - BAND_TAP)
+    bias = Row(cell, "bias", right_x0, bias_y0, bottom, top, BIASP_WIDTH / BIASP_FINGERS, "p", "VDD", well=True)
+    bias.mos(SWITCHP_WIDTH, SWITCHP_LENGTH, ["VG", "VDD", "MILLER"], ["ENABLE", "ENABLE"])
+    bias.mos(BIASP_WIDTH / BIASP_FINGERS, BIASP_LENGTH, alternate("BIASSOURCE", "BIAS", BIASP_FINGERS),
+             ["VG"] * BIASP_FINGERS, lvt=True)
+    bias.mos(VBP_WIDTH, VBP_LENGTH, ["VDD", "VBP"], ["VBP"], lvt=True)
+    bias.mos(TAIL_WIDTH / TAIL_FINGERS, TAIL_LENGTH, alternate("TAILSOURCE", "TAIL", TAIL_FINGERS),
+             ["VBPFILTER"] * TAIL_FINGERS, lvt=True)
+    bias.mos(SOURCE_WIDTH / SOURCE_FINGERS, SOURCE_LENGTH, alternate("VDD", "VG", SOURCE_FINGERS),
+             ["VBPFILTER"] * SOURCE_FINGERS, lvt=True)
+    bias.close_well()
+
+    # check that the filter capacitor clears the heads of the resistors that stand on the bias row's
+    # lower buses
+    string_base = bias.band("down")[0] - 0.5
+    if filter_row.y1 > string_base - RES_HEAD - 1.0:
+        raise SystemExit("ptat_amp: the filter capacitor row reaches the resistor heads")
 
     # check that no bus left of the spine meets one right of it
     rows = [first, second, bias, filter_row, switches, delay, hold]
@@ -445,7 +450,7 @@ def main(path):
     side = MILLER_SIDE
     left = risers["VG"] + RISER_WIDTH / 2 + MIM_GAP
     bottom = min(hold.y0, delay.y0) + MIM_PLATE
-    if bottom + side + MIM_PLATE > bias.tap_bottom - 0.5:
+    if bottom + side + MIM_PLATE > bias.tap_bottom - MIM_CLEARANCE:
         raise SystemExit("ptat_amp: the Miller capacitor reaches the bias row's devices")
     capacitor = mim(cell, left, bottom, side, strap_edge="left", strap_width=TOP_PLATE_STRAP)
     rect(cell, MET3, risers["VG"], bottom + 2.0, capacitor.plate[0], bottom + 6.0)
