@@ -60,8 +60,8 @@ XRFILTER7 FILTERTAP6 FILTERTAP7 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER8 FILTERTAP7 FILTERTAP8 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER9 FILTERTAP8 FILTERTAP9 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRFILTER10 FILTERTAP9 VBPFILTER VSS sky130_fd_pr__res_high_po w=0.35 l=100
-* ten fingers of 10/10
-XFILTERCAP VDD VBPFILTER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=10 ad=14.5 as=14.5 pd=112.9 ps=112.9
+* eight fingers of 12.5/10
+XFILTERCAP VDD VBPFILTER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 * XFILTERHOLD shorts eight of the ten filter units while EN is low and until HOLD rises, so
 * the tail and XSOURCE follow the bias leg within about 1 us at start-up; the whole filter alone
 * took the ss start-up from 28 to 45-55 us. With the whole filter shorted the tail followed
@@ -135,7 +135,7 @@ XWELLCAP VSS WELL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=16 nf=2 ad=5.8 as=11.6 
 XWELLHOLD WELL HOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half-size dummy on HOLDB, which takes back the switch's channel charge as it opens
 XWELLDUMMY WELL HOLDB WELL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 MOhm with 32 pF (twelve fingers of 20/16), so HOLD rises 19 to 28 us after ENABLE, once
+* 2 MOhm with 32 pF (fifteen fingers of 16/16), so HOLD rises 19 to 28 us after ENABLE, once
 * the loop has settled. The capacitor is a pfet with its well on VSS, in accumulation from
 * 0 V up: an nfet capacitor holds little charge below its threshold, and the ramp crossed the
 * inverter 8 us after ENABLE at ss, -40 C. At 1 MOhm the filter hold let
@@ -162,7 +162,7 @@ XRDELAY17 DELAYTAP16 DELAYTAP17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY18 DELAYTAP17 DELAYTAP18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY19 DELAYTAP18 DELAYTAP19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY20 DELAYTAP19 WELLGATE VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XDELAYCAP VSS WELLGATE VSS VSS sky130_fd_pr__pfet_01v8 w=240 l=16 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+XDELAYCAP VSS WELLGATE VSS VSS sky130_fd_pr__pfet_01v8 w=240 l=16 nf=15 ad=37.12 as=37.12 pd=260.64 ps=260.64
 * XDELAYRESET empties the delay while EN is low. Without it, 50 us off left the ramp a third
 * of the way up, HOLD rose 8 us after re-enable, and the re-enabled start took 33 us at ss, 125 C.
 XDELAYRESET WELLGATE DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
