@@ -110,10 +110,17 @@ The core and the amplifier are drawn by `layout/ptat_core.py` and `layout/ptat_a
 
 | Block | Floorplan | Area (`signoff run`) |
 |---|---|---|
-| ptat_core | MP1 and MP2 in one n-well row of 8 + 8 fingers, islands D ABBAABBA D, with tap strips between islands for LU.3; 21 resistor units in one row, D ABBAABBA RRR ABBAABBA D, so the two degeneration strings share a centroid with R1 in the middle; the 3 by 3 pnp array with Q1 in the middle, the eight Q2 emitters joined by a symmetric met1 ring | 9,132 um2 |
-| ptat_amp | two rows of the input pair (ABBA and BAAB, 64 + 2 gates each), the load mirror in two interleaved nfet rows with dummies, the second stage and switches beside it, the Miller capacitor over the nfet rows, the bias pfets and the resistor column at the right | 42,702 um2 |
+| ptat_core | MP1 and MP2 in one n-well row of 8 + 8 fingers, islands D ABBAABBA D, with tap strips between islands for LU.3; 21 resistor units in one row, D ABBAABBA RRR ABBAABBA D, so the two degeneration strings share a centroid with R1 in the middle; the two drain strings in a row of their own under the arrays; the 3 by 3 pnp array with Q1 in the middle, the eight Q2 emitters joined by a symmetric met1 ring | 11,602 um2 (116.3 x 99.8 um) |
+| ptat_amp | two rows of the input pair (ABBA and BAAB, 64 + 2 gates each) on the well WELL, the load mirror in two interleaved nfet rows with dummies, the second stage and switches beside it; the filter and hold rows with the floor, the hold switches and the inverters, under the Miller capacitor; the delay capacitor in its own n-well on VSS under the spine; the bias pfets in a row above, the long resistor strings (filter, tail, well, delay) in a column at the right | 49,833 um2 (347.9 x 143.3 um) |
 
-Both pass DRC (KLayout and Magic's full rules), LVS and extraction (capacitance only) in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`. Extracted wiring at the nets that matter (`signoff extract`): VG 191 fF in the core and 199 fF in the amplifier, VA and VB 77 fF in the core, TAIL 635 fF and VB 478 fF in the amplifier. Against the schematic configuration's run, the extraction moved the worst phase margin from 64.1 to 62.8 degrees (ff, -40 C) and the slope by at most 0.0002 mV/K.
+Both pass DRC (KLayout and Magic's full rules), LVS and extraction (capacitance only) in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`. The filter capacitor is drawn as 8 fingers of 12.5 um and the delay capacitor as 15 of 16 um, and the schematic says so. The Miller capacitor sits over the filter and hold rows only, with no matched device under it. In the first redraw (56,708 um2) extraction cost 3.4 degrees of margin at ff, 125 C (66.1 to 62.6), most of it the wiring of STAGE1 (425 fF, mostly against VB inside the pair and against DIODE on the adjacent buses, 3.3 degrees) and of VB (2.5 degrees), as scratch runs that dropped one net's wiring at a time showed. The compacted layout gives 62.5 degrees there (`signoff run signoff/ptat_amp.toml`, core as schematic).
+
+| Layout failure | Cause | Fix |
+|---|---|---|
+| The script's bus-band check stopped with "the buses of rows delay and filter meet on the spine" | Float rounding when two rows sat exactly the band gap apart | Bands are compared through one helper with a 1e-6 tolerance, later bus by bus in riser order |
+| DRC psdm.1 beside the lone 0.35 um well resistor | The kit widens a lone narrow unit's rpm to 1.27 um, which the string spacing did not allow for | The spacing adds the widening; the width is RPM_WIDTH in `layout/devices.py` |
+| "the Miller capacitor reaches the bias row's devices" | Tighter clearances dropped the bias row below the capacitor's room | The bias row is placed from the capacitor's top |
+| The area went up to 50,514 um2 when the bias row was raised as far as its buses allowed | The resistor column stands on the bias row's buses | The bias row is raised only as far as the capacitor needs |
 
 ## Supply sensitivity
 
@@ -345,5 +352,3 @@ The first release's supply dependence of the corrected error (R9) is mostly clos
 The stretch rows stay out of reach. The pnp XTI spread alone is 3 x 0.65 K = 1.95 K at 125 C, against 2.0 K, and the pnp base-current flicker noise is 60 % of the output noise power (0.039 K of 0.051 K), against 0.04 K.
 
 VOUT rises close to VDD for a few microseconds at each start, because the start-up leg pulls VG low. The start-up bench prints it as overshoot.
-
-ptat_amp is 56,708 um2 against the plan's 50,000 um2: the well filter, the delay and its capacitor, the floor and the hold switches added two rows and a resistor column. The macro's budget of 0.09 mm2 is judged with the top cell in the next issue.
