@@ -40,7 +40,7 @@ Each port of a drawn block is labelled on metal in the block's top cell.
 | Junction temperature | -40 | | 125 | C |
 | Load on VOUT: the ADC input, cap_mim_m3_1 | | 5 | | pF |
 | DC load on VOUT | | none | | |
-| EN high, held | 0.9 | VDD | | V |
+| EN high, held | 1.0 | VDD | | V |
 | EN low, held | | 0 | 0.35 | V |
 
 The ADC's input capacitance belongs to the IP's output pole (180 kOhm with 5 pF, about 177 kHz). The figures below all include the 5 pF.
@@ -96,19 +96,21 @@ The stretch rows (noise 0.04 K, corrected error 2.0 K) gate nothing. Both are ou
 
 ## Accuracy
 
-You correct the gain once: read VOUT at a known 27 C (300.15 K) and scale every later reading by 300.15 K / VOUT(27 C). The error rows above are taken after that correction, and judged at tt and 1.8 V only.
+You correct the gain once: read VOUT at a known 27 C (300.15 K) and scale every later reading by 300.15 K / VOUT(27 C). The error rows above are taken after that correction. The specification's rows are judged at tt and 1.8 V; the project's rows repeat them with the correction and the reading both at 1.62 V and both at 1.98 V.
 
-**At 1.62 V the error at 125 C exceeds the row's 3 K.** With the correction and the reading both at 1.62 V, the error at 125 C is -0.69 K at tt with no mismatch, and a 300-sample review run at tt put mean - 3 sigma at -3.15 K (design review, finding R9; design notes, Open). MP3 has the least headroom there. If your supply sits near 1.62 V and you need 3 K at 125 C, budget this, or correct at a second temperature.
+Over the 300 samples of `make mismatch` (the transfer bench at tt, extracted, samples 1 to 300):
 
-Over the 300 samples of `make mismatch` (the transfer bench at tt, 1.8 V, extracted, samples 1 to 300):
+| Temperature | Supply | Corrected, mean | Corrected, mean - 3 sigma / mean + 3 sigma | Untrimmed, mean | Untrimmed, mean - 3 sigma / mean + 3 sigma |
+|---|---|---|---|---|---|
+| -40 C | 1.8 V | +0.61 K | -0.72 K / +1.93 K | +1.39 K | -6.55 K / +9.33 K |
+| 27 C | 1.8 V | 0 (by the correction) | | +1.00 K | -8.48 K / +10.47 K |
+| 125 C | 1.8 V | +0.05 K | -2.21 K / +2.32 K | +1.37 K | -10.61 K / +13.35 K |
+| -40 C | 1.62 V | +0.53 K | -0.79 K / +1.85 K | | |
+| 125 C | 1.62 V | -0.37 K | -2.73 K / +1.98 K | | |
+| -40 C | 1.98 V | +0.62 K | -0.70 K / +1.94 K | | |
+| 125 C | 1.98 V | +0.13 K | -2.13 K / +2.39 K | | |
 
-| Temperature | Corrected, mean | Corrected, mean - 3 sigma / mean + 3 sigma | Untrimmed, mean | Untrimmed, mean - 3 sigma / mean + 3 sigma |
-|---|---|---|---|---|
-| -40 C | +0.63 K | -0.74 K / +2.00 K | +1.46 K | -6.42 K / +9.34 K |
-| 27 C | 0 (by the correction) | | +1.07 K | -8.43 K / +10.56 K |
-| 125 C | +0.10 K | -2.28 K / +2.48 K | +1.51 K | -10.68 K / +13.70 K |
-
-Untrimmed means VOUT read at 3.00 mV/K with no correction; the single-point correction removes its gain part. The specification's 3 % row on the untrimmed output is judged without mismatch: with mismatch, the untrimmed mean + 3 sigma above reaches 9.34 K at -40 C, 4.0 % of the reading, so expect some parts beyond 3 % before the correction.
+Correct at the supply you read at. If the supply moves between the correction and the reading, add the supply change of VOUT below. Untrimmed means VOUT read at 3.00 mV/K with no correction; the single-point correction removes its gain part. The specification's 3 % row on the untrimmed output is judged without mismatch: with mismatch, the untrimmed mean + 3 sigma above reaches 9.33 K at -40 C, 4.0 % of the reading, so expect some parts beyond 3 % before the correction.
 
 ![Error against temperature over 300 samples](img/corrected_error.png)
 
@@ -127,19 +129,19 @@ At 125 C the pnp term dominates: the kit ties each pnp unit's XTI to its IS mism
 
 ## Typical curves
 
-VOUT against temperature at the three corners (`make curves`: transfer bench of `tools/datasheet_curves.toml` at tt, ss and ff, extracted). At tt VOUT is 0.7039 V at -40 C, 0.9036 V at 27 C and 1.1988 V at 125 C; the least-squares slope is 3.0003 mV/K at tt, 2.9844 at ss and 3.0120 at ff.
+VOUT against temperature at the three corners (`make curves`: transfer bench of `tools/datasheet_curves.toml` at tt, ss and ff, extracted). At tt VOUT is 0.7031 V at -40 C, 0.9029 V at 27 C and 1.1979 V at 125 C; the least-squares slope is 2.9986 mV/K at tt, 2.9922 at ss and 3.0084 at ff.
 
 ![VOUT against temperature](img/vout_temperature.png)
 
-Output noise density at tt, 27 C (`make curves`: noise_density bench, `.noise` from 1 Hz to 10 MHz, extracted). It is 14.5 uV/sqrt(Hz) at 10 Hz and 1.73 uV/sqrt(Hz) at 1 kHz; a fit of A/f + B from 1 Hz to 10 kHz gives a white level of 0.917 uV/sqrt(Hz) and a 1/f corner at 2.5 kHz. Integrated over 10 Hz to 10 kHz it is 151.9 uV rms, 0.0506 K. The model, built from the blocks' own noise, gives 0.915 uV/sqrt(Hz), 2.5 kHz and 0.0506 K (model bench of `signoff/gotempsense.toml` at tt, core and amplifier extracted).
+Output noise density at tt, 27 C (`make curves`: noise_density bench, `.noise` from 1 Hz to 10 MHz, extracted). It is 14.5 uV/sqrt(Hz) at 10 Hz and 1.72 uV/sqrt(Hz) at 1 kHz; a fit of A/f + B from 1 Hz to 10 kHz gives a white level of 0.892 uV/sqrt(Hz) and a 1/f corner at 2.7 kHz. Integrated over 10 Hz to 10 kHz it is 150.6 uV rms, 0.0502 K.
 
 ![Output noise density](img/noise_density.png)
 
-Loop gain and phase at the corner with the least phase margin, ff, 1.98 V, -40 C (`make curves`: loop bench, double injection at the amplifier output with the full mirror-gate load, extracted). Crossover is at 165 kHz with 62.8 degrees of phase margin and 15.0 dB of gain margin; the DC loop gain is 58.8 dB. The least gain margin of that run is 9.2 dB, at ff, 125 C (crossover 233 kHz, 63.0 degrees).
+Loop gain and phase at the corner with the least phase margin, ff, 1.98 V, 125 C (`make curves`: loop bench, double injection at the amplifier output with the full mirror-gate load, extracted). Crossover is at 303 kHz with 60.9 degrees of phase margin and 5.9 dB of gain margin; the DC loop gain is 57.8 dB. At -40 C and 27 C the margins are 70.7 and 67.1 degrees and 8.8 and 7.3 dB.
 
 ![Loop gain and phase](img/loop_gain.png)
 
-Start-up from a 10 us supply ramp with EN tied to the supply, at tt and ss, 27 C (`make curves`: startup bench, extracted). VOUT is within 0.3 mV of final 16.7 us after the end of the ramp at tt and 19.0 us at ss. The start-up row also times the IP from EN rising after a long time disabled; that is its slowest case, 23.6 us at ss, 27 C.
+Start-up from a 10 us supply ramp with EN tied to the supply, at tt, 27 C and at the slowest run of tt and ss (`make curves`: startup bench, extracted). VOUT is within 0.3 mV of final 24.3 us after the end of the ramp at tt, 27 C and 31.3 us at ss, -40 C. The start-up row also times the IP from EN rising after 50 us low and after a long time low; the slowest of the three starts is 34.0 us at ss, -40 C.
 
 ![Start-up waveform](img/startup.png)
 
@@ -189,6 +191,55 @@ VOUT's change between 1.62 V and 1.98 V (transfer bench, `make interface` at eac
 
 If you correct the gain at one supply and read at another, add this change to the error. If the supply moves after the correction, correct at the supply in use: at tt with no mismatch the corrected error at 125 C is -0.69 K when both the correction and the reading are made at 1.62 V, against +0.05 K at 1.8 V (scratch transfer runs on the schematic; design notes, Open).
 
+## Supply rejection and ripple
+
+The gain from the supply to VOUT (psrr bench, ac on the supply source behind its 10 Ohm, from `make curves`, extracted) is low at DC, but rises above 0 dB near the loop's crossover, from about 50 kHz to 1 MHz. Above the amplifier's dominant pole the Miller loop holds the mirror gates toward VSS, so MP1 to MP3 see the supply ripple across their VSG, and the output mirror passes it to VOUT through R_out.
+
+![Gain from the supply to VOUT](img/supply_rejection.png)
+
+| Corner | At 10 Hz | Peak | At |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | -59.6 dB | +8.0 dB | 473 kHz |
+| ss, 1.62 V, -40 C | -48.5 dB | +7.5 dB | 150 kHz |
+| ff, 1.98 V, 125 C | -62.3 dB | +10.3 dB | 531 kHz |
+
+**The specification's 0 dB row is not met.** A 50 mV peak sine on the supply, started from the quiet operating point, moves the mean of VOUT as well (ripple bench, `signoff sim signoff/gotempsense.toml ripple --corner C`, extracted). The shift is read at 3.00 mV/K over the last 50 us; the ripple is VOUT's peak to peak:
+
+| Corner | 100 kHz | 300 kHz | 600 kHz | 1 MHz | 2 MHz |
+|---|---|---|---|---|---|
+| tt, shift | -0.40 K | -1.21 K | -0.55 K | +0.13 K | -0.09 K |
+| tt, ripple | 160 mV | 228 mV | 169 mV | 27 mV | 1.9 mV |
+| ss, shift | -1.25 K | -2.10 K | +0.25 K | +0.16 K | -0.20 K |
+| ss, ripple | 222 mV | 211 mV | 102 mV | 17 mV | 1.0 mV |
+| ff, shift | -0.15 K | -0.70 K | -0.98 K | +0.10 K | -0.05 K |
+| ff, ripple | 116 mV | 240 mV | 268 mV | 42 mV | 3.2 mV |
+
+The project's row holds the shift within 0.2 K and is met at 1 and 2 MHz only. If your supply carries ripple between about 50 kHz and 1 MHz, filter the IP's supply to a corner well below 50 kHz (for example 100 Ohm with 100 nF, which drops at most 4 mV at the IP's 40 uA; not simulated here) or average the reading over whole ripple periods and budget the shift above. A buck regulator switching at 2 MHz or faster with 50 mV of ripple moves the reading by at most 0.2 K.
+
+## Supply steps
+
+A supply step from 1.62 to 1.98 V and back, with 1 us edges (linestep bench, `signoff sim ... linestep`, extracted). VOUT is within 0.3 mV of final after the times below, counted from the start of the edge, and the start-up leg stays off (its gate stays at least 0.19 V above its source).
+
+| Corner | Rising step | Falling step | Largest excursion of VOUT |
+|---|---|---|---|
+| tt | 19.4 us | 24.0 us | 585 mV |
+| ss | 22.3 us | 30.5 us | 627 mV |
+| ff | 15.7 us | 17.6 us | 528 mV |
+
+Discard readings taken within 31 us of a supply step of this size.
+
+## Enable
+
+EN enters through a series resistor and a clamp diode into a CMOS Schmitt trigger in the VDD domain, which switches every block on and off together. From EN ramped over 1 ms up and down (enable_ramp bench, extracted):
+
+| Corner | Upper threshold | Lower threshold | Hysteresis | VOUT valid after the upper threshold |
+|---|---|---|---|---|
+| tt, 1.8 V | 0.780 V | 0.489 V | 0.291 V | 28.0 us |
+| ss, 1.62 V | 0.756 V | 0.419 V | 0.337 V | 34.1 us |
+| ff, 1.98 V | 0.802 V | 0.568 V | 0.234 V | 23.0 us |
+
+`make crossings` puts the thresholds between 0.412 V (sf, 1.62 V) and 0.909 V (fs, 1.98 V). Drive EN above 1.0 V to run the IP and below 0.35 V to turn it off. With EN held anywhere between the rails from the off state (0.3 to 0.8 of VDD, enable bench, extracted) the IP is either off or running within 0.66 % of 3.00 mV/K x T, VOUT holds within 2.2 uV peak to peak, and the trigger draws at most 0.53 uA beyond the state shown (tt, 0.4 of VDD; 1.41 uA at ff, 125 C with the IP off, leakage included). While EN is low VOUT is pulled to VSS: 2.1 mV at ff, 125 C.
+
 ## Supply current
 
 From the supply bench (`make interface`, extracted), enabled and 200 us after EN falls:
@@ -232,10 +283,10 @@ The noise at ss and ff is at the corner's own temperature (-40 C and 125 C). The
 
 | Block | Size | Area |
 |---|---|---|
-| ptat_core | 108.3 x 84.3 um | 9,132 um2 |
-| ptat_amp | 324.9 x 131.4 um | 42,702 um2 |
+| ptat_core | 116.3 x 99.8 um | 11,602 um2 |
+| ptat_amp | 347.9 x 143.3 um | 49,833 um2 |
 
-Both pass DRC (KLayout and Magic) and LVS in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`. The core places Q1 at the centre of a 3 by 3 pnp array with the eight Q2 units around it, and the mirrors MP1 and MP2 as interleaved fingers in one row. The amplifier's input pair is interdigitated in two-finger units, ABBA, with dummies, and the Miller capacitor sits over the nfet rows. Plotted from the GDS that `make layout` writes (`make curves`):
+Both pass DRC (KLayout and Magic) and LVS in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`. The core places Q1 at the centre of a 3 by 3 pnp array with the eight Q2 units around it, the mirrors MP1 and MP2 as interleaved fingers in one row, and their drain strings in a row under the arrays. The amplifier's input pair is interdigitated in two-finger units, ABBA, with dummies, on a well of its own (WELL), and the Miller capacitor sits over the filter and hold rows, clear of every matched device. Plotted from the GDS that `make layout` writes (`make curves`):
 
 ![ptat_core layout](img/layout_ptat_core.png)
 

@@ -74,7 +74,23 @@ Attempts 1, 3, 4 and 5 are scratch runs on the schematic, with the seeds that si
 
 `make mismatch` runs the transfer bench over samples 1 to 300 at tt through `signoff/gotempsense.toml`, that is with the core and the amplifier extracted, and prints the statistics of samples 1 to 30 and 1 to 300.
 
-Run once on the committed circuit (37 minutes with 5 parallel runs):
+The second release's run (`make mismatch SAMPLES=300 JOBS=4`, 85 minutes beside other runs) used the amplifier layout of commit aab9a8c. The later changes of the hold and the capacitor fingers act only in transients, so this DC sweep is the same for the committed circuit. It also gives the corrected error with the correction and the reading both at 1.62 V (low_supply) and at 1.98 V (high_supply):
+
+| Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|---|
+| error_cold (K) | 1 to 300 | +0.607 | 0.441 | -0.715 | +1.929 |
+| error_hot (K) | 1 to 300 | +0.053 | 0.756 | -2.214 | +2.319 |
+| offset (mV) | 1 to 300 | +0.029 | 0.215 | -0.617 | +0.674 |
+| error_cold_low_supply (K) | 1 to 300 | +0.533 | 0.440 | -0.786 | +1.853 |
+| error_hot_low_supply (K) | 1 to 300 | -0.374 | 0.784 | -2.727 | +1.978 |
+| error_cold_high_supply (K) | 1 to 300 | +0.618 | 0.440 | -0.702 | +1.937 |
+| error_hot_high_supply (K) | 1 to 300 | +0.134 | 0.753 | -2.126 | +2.393 |
+| error_hot (K) | 1 to 30 | +0.171 | 0.721 | -1.991 | +2.332 |
+| error_hot_low_supply (K) | 1 to 30 | -0.259 | 0.749 | -2.505 | +1.988 |
+
+Every target holds: at most 2.5 K at both ends at 1.8 V (2.32 K hot) and at most 2.8 K at both ends at 1.62 V and 1.98 V. The tightest is the hot end at 1.62 V, 2.73 K, where the mean moves by -0.43 K against 1.8 V. Finding 19 of the plan's review expected this: at 1.62 V the spread alone takes about 2.4 K.
+
+The first release's run (37 minutes with 5 parallel runs, mirrors 430/4.5 without drain strings):
 
 | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|
@@ -207,6 +223,8 @@ The ripple bench puts a 50 mV peak sine on the supply source behind its 10 Ohm, 
 
 The landed design read -4.6, -22.0 and -53.2 K at tt and -74 K at ss, 2 MHz (the issue's runs on the extraction). The cause, as found: the pair's gate-to-well capacitance, with the wells on VDD, coupled the ripple into VA and VB, whose impedances differ (about 5 and 16 kOhm), and the amplifier rectified the difference; the tail and the second-stage load saw the ripple across gate and source because the bias filter returned to VSS. With the wells on WELL and the filter returned to VDD the shift at 2 MHz is below 0.08 K at every corner.
 
+The design review of the change (V1) ran the frequencies in between and found the worst shifts there, so the row now also runs at 300 and 600 kHz. On the extraction (`signoff sim signoff/gotempsense.toml ripple --corner C`) the worst shifts are -2.10 K at ss, 300 kHz, -1.21 K at tt, 300 kHz and -0.98 K at ff, 600 kHz, and the rejection peaks are +7.5, +8.0 and +10.3 dB (ss, tt, ff); the datasheet gives the whole table.
+
 What remains is the gain from the supply to VOUT near the loop's crossover. Above the dominant pole the Miller loop holds VG to VSS, so MP1 to MP3 see the supply ripple across their VSG, and MP3 turns it into VOUT through R_out with a gain of about 5.8 (+15 dB); the loop takes only part of it out near crossover. At ss, 100 kHz VOUT carries 203 mV peak to peak, and the mean shifts by -0.73 K.
 
 Attempts on the rejection peak and the 100 kHz shift:
@@ -323,25 +341,36 @@ These runs were made once, at tt with the schematic of the first cut, as the fir
 
 ## Crossings
 
-`make crossings` runs the transfer, loop and start-up benches at the crossings of the ranges through a configuration that it writes from `signoff/gotempsense.toml` and the corners in `tools/crossings_corners.toml`: ff at 1.62 V, tt, ff and ss with the passives turned the other way, and sf and fs at 1.62 V and 1.98 V with the passives high and low. The record below is from one run on the committed circuit, with the core and the amplifier extracted.
+`make crossings` runs the transfer, loop and start-up benches at the crossings of the ranges through a configuration that it writes from `signoff/gotempsense.toml` and the corners in `tools/crossings_corners.toml`: ff at 1.62 V, tt, ff and ss with the passives turned the other way, and sf and fs at 1.62 V and 1.98 V with the passives high and low. At sf and fs it also runs the ripple, psrr, linestep, enable and enable_ramp benches. The record below is from one run on the committed circuit (`make crossings JOBS=4`, about 55 minutes beside other runs), with the core and the amplifier extracted.
 
-| Crossing | Slope (mV/K) | Linearity (K) | Largest supply change (K) | Least phase margin (deg) | Longest settle time (us) | Largest step overshoot (%) |
+| Crossing | Slope (mV/K) | Linearity (K) | supply_error (K) | Least phase margin (deg) | Longest start-up (us) | Largest step overshoot (%) |
 |---|---|---|---|---|---|---|
-| ff, 1.62 V, res and cap low | 2.9987 | 0.198 | 1.21 | 61.4 | 16.4 | 14.3 |
-| tt, 1.8 V, res and cap high | 2.9931 | 0.272 | 1.04 | 70.7 | 23.3 | 7.4 |
-| tt, 1.8 V, res and cap low | 3.0099 | 0.302 | 1.17 | 61.3 | 16.2 | 14.5 |
-| ff, 1.98 V, res and cap high | 2.9955 | 0.288 | 1.06 | 72.3 | 23.1 | 6.6 |
-| ss, 1.62 V, res and cap low | 3.0005 | 0.171 | 1.14 | 60.0 | 17.2 | 15.6 |
-| sf, 1.62 V, res and cap high | 2.9801 | 0.162 | 0.98 | 69.5 | 24.6 | 8.2 |
-| sf, 1.62 V, res and cap low | 2.9949 | 0.173 | 1.09 | 60.4 | 18.0 | 15.3 |
-| sf, 1.98 V, res and cap high | 2.9906 | 0.307 | 0.98 | 70.8 | 24.1 | 7.5 |
-| sf, 1.98 V, res and cap low | 3.0065 | 0.341 | 1.09 | 61.3 | 18.9 | 14.6 |
-| fs, 1.62 V, res and cap high | 2.9868 | 0.166 | 1.12 | 70.7 | 22.8 | 7.3 |
-| fs, 1.62 V, res and cap low | 3.0021 | 0.223 | 1.28 | 61.4 | 16.0 | 14.2 |
-| fs, 1.98 V, res and cap high | 2.9992 | 0.306 | 1.12 | 72.1 | 22.9 | 6.7 |
-| fs, 1.98 V, res and cap low | 3.0163 | 0.343 | 1.28 | 62.7 | 17.9 | 13.3 |
+| ff, 1.62 V, res and cap low | 3.0089 | 0.189 | 0.274 | 62.2 | 25.4 | 14.5 |
+| tt, 1.8 V, res and cap high | 2.9916 | 0.246 | 0.244 | 73.4 | 33.1 | 7.1 |
+| tt, 1.8 V, res and cap low | 3.0080 | 0.279 | 0.260 | 61.9 | 32.9 | 15.7 |
+| ff, 1.98 V, res and cap high | 2.9924 | 0.264 | 0.256 | 71.4 | 32.7 | 11.3 |
+| ss, 1.62 V, res and cap low | 3.0094 | 0.206 | 0.245 | 62.4 | 26.1 | 12.8 |
+| sf, 1.62 V, res and cap high | 2.9871 | 0.180 | 0.216 | 74.3 | 31.5 | 5.5 |
+| sf, 1.62 V, res and cap low | 3.0029 | 0.201 | 0.227 | 62.8 | 25.7 | 12.3 |
+| sf, 1.98 V, res and cap high | 2.9871 | 0.277 | 0.216 | 73.5 | 30.8 | 7.7 |
+| sf, 1.98 V, res and cap low | 3.0025 | 0.324 | 0.227 | 62.3 | 33.3 | 15.7 |
+| fs, 1.62 V, res and cap high | 2.9963 | 0.159 | 0.268 | 73.9 | 36.2 | 5.7 |
+| fs, 1.62 V, res and cap low | 3.0133 | 0.184 | 0.291 | 62.0 | 27.8 | 14.4 |
+| fs, 1.98 V, res and cap high | 2.9960 | 0.281 | 0.268 | 72.2 | 34.4 | 9.8 |
+| fs, 1.98 V, res and cap low | 3.0126 | 0.320 | 0.291 | 61.0 | 26.1 | 18.0 |
 
-No row missed and no bench failed. The closest are the step overshoot of VG, 15.6 % against the project's 16 % at ss, 1.62 V with the passives low (-40 C), where the phase margin is also least (60.0 degrees), and the linearity of 0.343 K at fs, 1.98 V with the passives low. The same run of the first pair (768/8 with its wells on TAIL, schematic) missed linearity at fs, 1.98 V with 0.504 and 0.523 K; that case is why the wells moved (see above).
+| Crossing | Largest ripple shift (K) | Rejection peak (dB) | Supply step (us) | sense_margin (V) | EN thresholds, lower / upper (V) | EN ramp settle (us) |
+|---|---|---|---|---|---|---|
+| sf, 1.62 V, res and cap high | -1.27 | +7.0 | 28.5 | 0.384 | 0.412 / 0.658 | 30.0 |
+| sf, 1.62 V, res and cap low | -1.03 | +9.0 | 20.3 | 0.474 | 0.412 / 0.658 | 22.9 |
+| sf, 1.98 V, res and cap high | -1.42 | +7.4 | 28.5 | 0.384 | 0.497 / 0.771 | 29.8 |
+| sf, 1.98 V, res and cap low | -1.51 | +8.9 | 20.3 | 0.474 | 0.497 / 0.771 | 24.0 |
+| fs, 1.62 V, res and cap high | +1.24 | +7.1 | 27.6 | 0.147 | 0.478 / 0.787 | 33.9 |
+| fs, 1.62 V, res and cap low | +1.85 | +9.0 | 19.5 | 0.221 | 0.478 / 0.786 | 26.0 |
+| fs, 1.98 V, res and cap high | -1.10 | +7.6 | 27.6 | 0.147 | 0.571 / 0.909 | 33.1 |
+| fs, 1.98 V, res and cap low | -1.35 | +9.1 | 19.5 | 0.221 | 0.570 / 0.909 | 25.2 |
+
+No bench failed. Besides the ripple and rejection rows, which miss at every corner (Supply ripple above), one row missed: the project's step overshoot of VG, 18.0 % against 16 % at fs, 1.98 V with the passives low, 125 C, where the phase margin is also least (61.0 degrees). The bias floor raises the amplifier's current hot and costs about 1.2 dB of gain margin there (design review, V3); without it the same case reads 13.3 % but the tt start-up at -40 C takes 45 us, and a floor that runs only during the hold put its own release into the start (42 us at ss). The case stays in `signoff/pending` under the crossings configuration's name. The enable bench held VOUT off or within 3 % at every level and crossing, and the longest start-up, 36.2 us, is at fs, 1.62 V with the passives high (-40 C). The first release's record of this target, on the mirrors at L 4.5 without drain strings, read supply changes of 0.98 to 1.28 K; the drain strings bring them to 0.22 to 0.29 K.
 
 ## Open
 
