@@ -1,17 +1,20 @@
 # gotempsense
 
-gotempsense is a PTAT temperature-sensing front end for a SKY130 power-management chip. It is analog hard IP that gives the chip's housekeeping ADC a voltage of 3.00 mV/K times the absolute temperature, 0.70 V at -40 C, 0.90 V at 27 C and 1.19 V at 125 C, from a 1.62 to 1.98 V supply. A ΔVBE core makes a PTAT current, a two-stage error amplifier with Miller compensation and a nulling resistor closes its loop, a start-up leg leaves the zero-current state, and a PMOS output mirror copies the current into a 180 kOhm res_high_po resistor. The core and the amplifier are drawn and extracted; the start-up leg and the output stage are schematics.
+gotempsense is a PTAT temperature-sensing front end for a SKY130 power-management chip. It is analog hard IP that gives the chip's housekeeping ADC a voltage of 3.00 mV/K times the absolute temperature, 0.70 V at -40 C, 0.90 V at 27 C and 1.19 V at 125 C, from a 1.62 to 1.98 V supply. A ΔVBE core makes a PTAT current, a two-stage error amplifier with Miller compensation and a nulling resistor closes its loop, and a PMOS output mirror copies the current into a 180 kOhm res_high_po resistor. EN enters through a Schmitt trigger in the start-up block, which switches every block on and off together and pulls the loop out of its zero-current state. The core and the amplifier are drawn and extracted; the start-up block and the output stage are schematics.
 
 ```
                  VDD (1.62 to 1.98 V)
         +-----------+-------------+-----------------+------------------+
         |           |             |                 |                  |
  EN --->|      ptat_startup   ptat_amp          ptat_core          ptat_output
-        |      pulls VG low   VA,VB in          MP1 MP2 (gate VG)   MP3 (gate VG)
-        |      until the      VG out            Q1 x1 at VA         R_out to VSS
-        |      core runs      Cc + Rz Miller    R1 + Q2 x8 at VB
-        |           |         (drawn)           (drawn)            |
-        +-----------+---- VG -----+-----------------+                  +---> VOUT (ADC input, 5 pF)
+        |      Schmitt        VA,VB in          MP1 MP2 (gate VG)   MP3 (gate VG)
+        |      trigger,       VG out            Q1 x1 at VA         R_out to VSS
+        |      pulls VG low   Cc + Rz Miller    R1 + Q2 x8 at VB    VOUT to VSS
+        |      until the      filtered bias     (drawn)             when disabled
+        |      core runs      (drawn)                              |
+        |           |             |                 |              |
+        +-----------+---- VG -----+-----------------+--------------+---> VOUT (ADC input, 5 pF)
+                    |  ENABLE, DISABLE to ptat_amp and ptat_output
                                    VA, VB from core to amplifier inputs
 ```
 
@@ -70,7 +73,7 @@ At 125 C most of the change lies between 1.62 V and 1.8 V (2.6 mV of the 3.3 mV 
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground, also the pnp collectors (substrate) |
-| EN | input | 1.8 V logic. High runs the sensor; low pulls VG to VDD and leaves only leakage (5.7 nA at tt, 27 C, and about 1 uA at ff, 125 C) |
+| EN | input | logic in the VDD domain into a Schmitt trigger (thresholds 0.41 to 0.91 V over corners and crossings, at least 0.23 V of hysteresis). High runs the sensor; low pulls VG to VDD and VOUT to VSS and leaves only leakage (6.2 nA at tt, 27 C, and 1.05 uA at ff, 125 C) |
 | VOUT | output | 3.00 mV/K x T through the 180 kOhm output resistor. Load it with the ADC input only (5 pF), since any DC load changes the gain |
 
 ## Use
@@ -95,10 +98,10 @@ Other targets, which CI does not run:
 |---|---|
 | `make layout` | writes `build/gds/ptat_core.gds` and `build/gds/ptat_amp.gds` from their scripts |
 | `make mismatch` | the transfer bench over 300 samples at tt, with the statistics of samples 1 to 30 and 1 to 300 |
-| `make crossings` | the transfer, loop and start-up benches at the crossings of process, supply and passives, into `build/crossings.txt` |
+| `make crossings` | the transfer, loop and start-up benches at the crossings of process, supply and passives, and the supply and enable benches at sf and fs, into `build/crossings.txt` |
 | `make gmid` | the gm/ID tables that the blocks were sized from, under `build/gmid/` |
 | `make model-records` | the model bench with 300 mismatch samples of the blocks: the predicted spread against temperature and the resolution against averaging time, into `build/datasheet/model/records.md` and two plots in `doc/img/` |
-| `make curves` | the runs behind the datasheet's curves and the plots in `doc/img/` (reads the runs of `make mismatch`) |
+| `make curves` | the runs behind the datasheet's curves, the supply rejection among them, and the plots in `doc/img/` (reads the runs of `make mismatch`) |
 | `make datasheet` | writes the characteristics table of `doc/datasheet.md` from the sign-off runs that `make test` leaves |
 | `make interface` | the ADC interface, supply sensitivity and disabled current runs behind the datasheet, into `build/datasheet/interface/` (reads the runs of `make mismatch`) |
 
@@ -108,7 +111,7 @@ Other targets, which CI does not run:
 |---|---|
 | `ip/` | the four blocks and the top cell `gotempsense`, as SPICE subcircuits |
 | `layout/` | the gdstk scripts of ptat_core and ptat_amp and their shared primitives |
-| `benches/` | the ngspice testbenches (transfer, noise, loop, startup, supply, devices) and their post-processing |
+| `benches/` | the ngspice testbenches (transfer, noise, loop, startup, supply, devices, and for the supply and EN: ripple, psrr, linestep, enable, enable_ramp) and their post-processing |
 | `gotempsense/measure.py` | the measurements that the benches, the tools and the tests share |
 | `model/` | the Python model of error and noise (`equations.py`, `blocks.py`) and its sign-off bench (`bench.py`, decks in `benches/model/`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

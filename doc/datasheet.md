@@ -1,6 +1,6 @@
 # gotempsense datasheet
 
-gotempsense is a PTAT temperature-sensing front end in SKY130, analog IP whose core and error amplifier are drawn; its start-up leg and output stage are schematics so far (see Not verified). It gives your ADC a voltage of 3.00 mV/K times the absolute temperature: 0.70 V at -40 C, 0.90 V at 27 C and 1.19 V at 125 C. It runs from one 1.62 to 1.98 V supply, draws about 25 uA, and needs no trim circuit. You correct its gain once, at 27 C, in your own logic or firmware.
+gotempsense is a PTAT temperature-sensing front end in SKY130, analog IP whose core and error amplifier are drawn; its start-up leg and output stage are schematics so far (see Not verified). It gives your ADC a voltage of 3.00 mV/K times the absolute temperature: 0.70 V at -40 C, 0.90 V at 27 C and 1.19 V at 125 C. It runs from one 1.62 to 1.98 V supply, draws about 27 uA, and needs no trim circuit. You correct its gain once, at 27 C, in your own logic or firmware.
 
 Every figure on this page names the run that made it and says what was simulated: **extracted** (ptat_core and ptat_amp from their drawn layouts, capacitance only, with ptat_startup and ptat_output as schematics), **schematic** (all four blocks as schematics) or **model** (the Python model in `model/`, which takes its parameters from block simulations at the same corner). Nothing here was measured on silicon.
 
@@ -118,14 +118,14 @@ The model predicts the same spread from mismatch samples of the blocks alone, an
 
 | Temperature | Mean | mean - 3 sigma / mean + 3 sigma | Sigma | Sigma by source: offset, pnp, mirrors, resistors |
 |---|---|---|---|---|
-| -40 C | +0.63 K | -0.81 K / +2.07 K | 0.48 K | 0.27, 0.35, 0.10, 0.02 K |
-| 125 C | +0.09 K | -2.36 K / +2.54 K | 0.82 K | 0.38, 0.65, 0.16, 0.09 K |
+| -40 C | +0.60 K | -0.85 K / +2.04 K | 0.48 K | 0.27, 0.36, 0.10, 0.03 K |
+| 125 C | +0.06 K | -2.45 K / +2.57 K | 0.84 K | 0.38, 0.67, 0.16, 0.10 K |
 
-Against the transistors' 300 samples above (sigma 0.46 K cold and 0.79 K hot), the model's sigma is within 5 %, which is about the sampling error of 300 samples. Its draws are independent of the transistor run's: the blocks take seeds of their own (200001 on for the core and output deck, 100001 on for the amplifier's).
+Against the transistors' 300 samples above (sigma 0.44 K cold and 0.76 K hot), the model's sigma is 9 to 11 % higher, about twice the sampling error of 300 samples, so the model is slightly pessimistic. Its draws are independent of the transistor run's: the blocks take seeds of their own (200001 on for the core and output deck, 100001 on for the amplifier's).
 
 ![Predicted spread by source](img/model_spread.png)
 
-At 125 C the pnp term dominates: the kit ties each pnp unit's XTI to its IS mismatch, and the IS part, which is PTAT, is removed by the correction while the XTI part is not. The amplifier's offset, 0.20 mV sigma (model records, 300 samples of the amplifier alone; 0.21 mV over the transistor run's 300), leaves 1.79 K per mV at 125 C after the correction (model bench, tt).
+At 125 C the pnp term dominates: the kit ties each pnp unit's XTI to its IS mismatch, and the IS part, which is PTAT, is removed by the correction while the XTI part is not. The amplifier's offset, 0.215 mV sigma over the transistor run's 300 samples, leaves 1.79 K per mV at 125 C after the correction (model bench, tt).
 
 ## Typical curves
 
@@ -151,45 +151,45 @@ Start-up from a 10 us supply ramp with EN tied to the supply, at tt, 27 C and at
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt, 1.8 V | 171.5 kOhm | 176.0 kOhm | 185.0 kOhm |
-| ss, 1.62 V, resistors high | 191.7 kOhm | 196.8 kOhm | 201.7 kOhm |
-| ff, 1.98 V, resistors low | 149.1 kOhm | 153.0 kOhm | 161.3 kOhm |
+| tt, 1.8 V | 170.3 kOhm | 174.8 kOhm | 183.7 kOhm |
+| ss, 1.62 V, resistors high | 190.4 kOhm | 195.4 kOhm | 200.3 kOhm |
+| ff, 1.98 V, resistors low | 148.0 kOhm | 151.9 kOhm | 160.1 kOhm |
 
-With the 5 pF this puts the output pole between 136 kHz (ss, 125 C) and 234 kHz (ff, -40 C).
+With the 5 pF this puts the output pole between 137 kHz (ss, 125 C) and 235 kHz (ff, -40 C).
 
 **Settling of your sampling capacitor.** When your ADC connects its sampling capacitor Cs, charged to another voltage, to VOUT, the charge is shared with the 5 pF and VOUT recovers through the output resistance. Allow at least this time, from the switch closing, for VOUT and Cs to come within 0.3 mV of the final value (`make interface`: adc_settling bench, a transmission gate of kit devices driven by kit inverters from a 100 ps clock edge, Cs a kit MIM capacitor charged to 0 V or to VDD, worst of both, at tt, ss, ff and -40, 27, 125 C, extracted):
 
 | Cs | tt, 27 C | Worst | Where |
 |---|---|---|---|
-| 1 pF | 6.7 us | 9.1 us | ss, 125 C, Cs from 0 V |
-| 2 pF | 8.5 us | 11.5 us | ss, 125 C, Cs from 0 V |
-| 5 pF | 13.1 us | 17.6 us | ss, 125 C, Cs from 0 V |
+| 1 pF | 6.7 us | 9.0 us | ss, 125 C, Cs from 0 V |
+| 2 pF | 8.4 us | 11.4 us | ss, 125 C, Cs from 0 V |
+| 5 pF | 13.0 us | 17.5 us | ss, 125 C, Cs from 0 V |
 
 The first step of VOUT is Cs / (5 pF + Cs) of the difference; with 5 pF from 0 V at 125 C it is 578 mV (ss). If you sample continuously at a rate faster than these times, VOUT carries a DC error that depends on your sampling rate: keep Cs small, or give the IP this time between samples.
 
 **Output excursion at start-up.** While the start-up leg pulls the mirror gates low, the output mirror runs at many times its final current and VOUT rises toward VDD for a few microseconds before it settles. From the startup bench (`make interface`, extracted):
 
-The rows give, at each corner, the temperature of the three (-40, 27, 125 C) with the largest excursion; the highest peak of all is 1.81 V at ff, -40 C.
+The rows give, at each corner, the temperature of the three (-40, 27, 125 C) with the largest excursion; the highest peak of all is 1.88 V at ff, 125 C (679 mV above final).
 
 | Corner | Peak VOUT after the supply ramp | Above final | Time more than 10 mV above final |
 |---|---|---|---|
-| tt, -40 C | 1.65 V | 949 mV | 5.4 us |
-| ss, -40 C | 1.43 V | 730 mV | 10.2 us |
-| ff, -40 C | 1.81 V | 1105 mV | 3.8 us |
+| tt, -40 C | 1.69 V | 984 mV | 10.9 us |
+| ss, -40 C | 1.50 V | 795 mV | 11.9 us |
+| ff, -40 C | 1.85 V | 1145 mV | 9.5 us |
 
-When EN rises with the supply already up, after 50 us low or after a long time low, VOUT peaks at up to 1.87 V (ff, 27 C) and stays more than 10 mV above final for up to 10.7 us (ss, -40 C). Your ADC input must tolerate VOUT up to VDD at start-up, and your first valid sample comes after the start-up time above.
+When EN rises with the supply already up, after 50 us low or after a long time low, VOUT peaks at up to 1.88 V (ff, 125 C) and stays more than 10 mV above final for up to 11.3 us (ss, 125 C). Your ADC input must tolerate VOUT up to VDD at start-up, and your first valid sample comes after the start-up time above.
 
 ## Supply sensitivity
 
-VOUT's change between 1.62 V and 1.98 V (transfer bench, `make interface` at each corner, extracted). The change is largest at the hot end, where MP3 has the least headroom, and most of it lies between 1.62 V and 1.8 V.
+VOUT's change between 1.62 V and 1.98 V (transfer bench, `make interface` at each corner, extracted). The core's mirrors drive VA and VB through drain strings that hold them as near the edge of saturation as the output mirror, so the three follow the supply together.
 
 | Corner | -40 C | 27 C | 125 C | Largest change over 1.62 to 1.98 V |
 |---|---|---|---|---|
-| tt | 0.149 %/V | 0.155 %/V | 0.757 %/V | 1.09 K |
-| ss | 0.160 %/V | 0.159 %/V | 0.707 %/V | 1.01 K |
-| ff | 0.143 %/V | 0.153 %/V | 0.837 %/V | 1.21 K |
+| tt | -0.131 %/V | -0.230 %/V | +0.112 %/V | 0.25 K |
+| ss | -0.119 %/V | -0.214 %/V | +0.099 %/V | 0.23 K |
+| ff | -0.142 %/V | -0.253 %/V | +0.131 %/V | 0.27 K |
 
-If you correct the gain at one supply and read at another, add this change to the error. If the supply moves after the correction, correct at the supply in use: at tt with no mismatch the corrected error at 125 C is -0.69 K when both the correction and the reading are made at 1.62 V, against +0.05 K at 1.8 V (scratch transfer runs on the schematic; design notes, Open).
+If you correct the gain at one supply and read at another, add this change to the error; the Accuracy table gives the corrected error when both are made at either end of the range.
 
 ## Supply rejection and ripple
 
@@ -246,11 +246,11 @@ From the supply bench (`make interface`, extracted), enabled and 200 us after EN
 
 | Corner | Enabled, -40 / 27 / 125 C | Disabled, -40 / 27 / 125 C |
 |---|---|---|
-| tt, 1.8 V | 20.4 / 25.5 / 32.0 uA | 4.3 / 5.7 / 263 nA |
-| ss, 1.62 V | 18.1 / 22.7 / 28.6 uA | 4.4 / 5.4 / 57 nA |
-| ff, 1.98 V | 23.7 / 29.4 / 37.0 uA | 4.3 / 10.9 / 1083 nA |
+| tt, 1.8 V | 21.6 / 26.7 / 33.3 uA | 4.7 / 6.2 / 251 nA |
+| ss, 1.62 V | 18.8 / 23.5 / 29.4 uA | 4.8 / 5.8 / 55 nA |
+| ff, 1.98 V | 25.6 / 31.3 / 38.8 uA | 4.7 / 11.1 / 1047 nA |
 
-The disabled current at 125 C is the leakage of the large lvt mirrors and of the input pair, whose wells sit on VDD.
+The disabled current at 125 C is the leakage of the large lvt mirrors and of the input pair. With EN held between the trigger's thresholds the trigger adds at most 0.53 uA (see Enable).
 
 ## Resolution against averaging time
 
@@ -258,26 +258,26 @@ From the model (`make model-records`, tt, 27 C, its output noise density from th
 
 | Averaging time | 1 us | 10 us | 100 us | 1 ms | 10 ms | 100 ms | 1 s |
 |---|---|---|---|---|---|---|---|
-| Resolution, whole circuit's `.noise` (extracted) | 95 mK | 69 mK | 28 mK | 19.5 mK | | | |
-| Resolution, model | 123 mK | 66 mK | 28 mK | 19.5 mK | 18.2 mK | 17.9 mK | 17.8 mK |
+| Resolution, whole circuit's `.noise` (extracted) | 99 mK | 65 mK | 28 mK | 19.5 mK | | | |
+| Resolution, model | 116 mK | 64 mK | 28 mK | 19.5 mK | 18.2 mK | 18.0 mK | 17.8 mK |
 
 ![Resolution against averaging time](img/resolution.png)
 
-The white noise, limited by the output pole, sets the resolution for short averaging times and falls as 1/sqrt(time); from the white level above (0.917 uV/sqrt(Hz)) and the model's floor (17.8 mK) the two are equal near 0.14 ms. Beyond that the flicker noise, mostly of the pnp base currents and of the amplifier's nfet load mirror (design notes, Noise), holds the resolution near 18 mK however long you average. The model's density holds below the loop's crossover (164 kHz at tt, 27 C) and runs high above it, so for 10 us and less take the whole circuit's row.
+The white noise, limited by the output pole, sets the resolution for short averaging times and falls as 1/sqrt(time); from the white level above (0.892 uV/sqrt(Hz)) and the model's floor (17.8 mK) the two are equal between 0.1 and 0.3 ms. Beyond that the flicker noise, mostly of the pnp base currents and of the amplifier's nfet load mirror (design notes, Noise), holds the resolution near 18 mK however long you average. The model's density holds below the loop's crossover (202 kHz at tt, 27 C) and runs high above it, so for 10 us and less take the whole circuit's row.
 
 ## The model
 
 `model/` is a Python model of error and noise. Its bench (`model` in the sign-off) simulates the blocks alone at the corner: the core with test currents into its emitter nodes (VBE of Q1 and of the Q2 array, and R1), the core and output mirror on one bench gate source (the mirror currents; R_out comes from a test current into VOUT with MP3 held off), the amplifier in a unity-gain bench servo (its input offset against temperature), and the `.noise` of each. It then solves the loop, VOUT = m (R_out / R1) (delta VBE - Vos), with the mirror ratio m read where the core runs, and compares it with the whole circuit's transfer in the same bench.
 
-From the model bench of `signoff run signoff/gotempsense.toml` (its block benches and its whole-circuit transfer with the core and amplifier extracted, the output stage schematic), with no mismatch:
+From the model bench (`signoff sim signoff/gotempsense.toml model --corner C`, its block benches and its whole-circuit transfer with the core and amplifier extracted, the output stage schematic), with no mismatch:
 
 | Corner | Agreement with the transistors | Slope, model / transistors | Corrected error at -40 C / 125 C | Output noise | Offset sensitivity at 125 C |
 |---|---|---|---|---|---|
-| tt, 1.8 V | 0.0005 K | 3.0003 / 3.0003 mV/K | +0.65 / +0.05 K | 0.0506 K | 1.79 K/mV |
-| ss, 1.62 V | 0.0022 K | 2.9844 / 2.9844 mV/K | +0.80 / -0.84 K | 0.0512 K | 1.94 K/mV |
-| ff, 1.98 V | 0.0056 K | 3.0120 / 3.0120 mV/K | +0.49 / +0.46 K | 0.0502 K | 1.78 K/mV |
+| tt, 1.8 V | 0.0004 K | 2.9987 / 2.9986 mV/K | +0.60 / +0.06 K | 0.0502 K | 1.79 K/mV |
+| ss, 1.62 V | 0.0014 K | 2.9922 / 2.9922 mV/K | +0.69 / -0.57 K | 0.0509 K | 1.89 K/mV |
+| ff, 1.98 V | 0.0035 K | 3.0083 / 3.0084 mV/K | +0.43 / +0.47 K | 0.0496 K | 1.79 K/mV |
 
-The noise at ss and ff is at the corner's own temperature (-40 C and 125 C). The schematic run gives the same agreement within 0.0001 K. At tt that run's 30 block samples predict mean +- 3 sigma out to 2.23 K at -40 C and 2.80 K at 125 C (sigma 0.92 K at 125 C); a sigma from 30 samples is uncertain by about 13 %, and the 300-sample records above are the prediction to use.
+The noise at ss and ff is at the corner's own temperature (-40 C and 125 C). At tt that run's 30 block samples predict mean + 3 sigma of 2.04 K at -40 C and 2.51 K at 125 C (sigma 0.82 K at 125 C); a sigma from 30 samples is uncertain by about 13 %, and the 300-sample records above are the prediction to use.
 
 ## Layout
 

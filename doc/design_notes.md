@@ -4,6 +4,8 @@ These notes keep the reasons behind the sizes of gotempsense, the failures met o
 
 ## Present design
 
+The sections on the error after correction and on the input pair's wells record the first release's sizing on its own circuit (mirrors 430/4.5 without drain strings, the pair's wells on VDD); where they say committed, they mean that release. The second release's changes and their runs are in Supply sensitivity, Supply ripple, supply steps and enable, Layout and Crossings, and the datasheet gives the present figures.
+
 The blocks were sized from the gm/ID tables of `make gmid` (build/gmid/CORNER/gmid_table.txt).
 
 | Block | Sizing |
@@ -240,7 +242,7 @@ Attempt 4 took the rejection peak to -18.7 dB at tt with 1 MOhm, and to -2.2 / -
 
 ## Noise
 
-From `signoff run signoff/gotempsense.toml` (extracted) the output noise at tt is 0.0506 K rms, and from `signoff/gotempsense_schematic.toml` 0.0506 K. The `devices` bench gives the shares of the output noise power on the schematic at tt, 27 C:
+The output noise at tt is 0.0502 K rms on the extraction (`signoff sim signoff/gotempsense.toml noise --corner tt`) and on the schematic; the first release read 0.0506 K. The `devices` bench gives the shares of the output noise power on the schematic at tt, 27 C:
 
 | Source | Share (%) |
 |---|---|
@@ -269,15 +271,15 @@ The model then solves the loop at each temperature, I2 R1 = VBE1(a I2) - VBE8(I2
 
 At tt the bench also draws 30 mismatch samples of the blocks and predicts the spread of the corrected error, in all and term by term (offset, pnp, mirrors, resistors), by running the model on each sample. `make model-records` does the same with 300 samples for the records. The core and output deck takes seeds 200001 on and the amplifier's deck 100001 on. A first records run gave the core and output deck seeds 1 to 300, the seeds of the transfer bench's samples. That deck draws the core first, as the whole circuit does, so it repeated the transistor run's core draws: the review correlated model sample k with sign-off transfer sample k over samples 1 to 30 and found 0.62 at 125 C and 0.49 at -40 C. Its band, within 0.05 K of the transistors' at both ends, was no independent prediction. With the seeds moved, the same correlation against the 300 samples of `make mismatch` is 0.04 and 0.05, within its standard error of 0.06.
 
-Figures of the model bench in `signoff run signoff/gotempsense.toml` (block benches and whole circuit with the core and amplifier extracted) and `signoff run signoff/gotempsense_schematic.toml` (all schematic), no mismatch:
+Figures of the model bench on the present circuit (`signoff sim signoff/gotempsense.toml model --corner C`, block benches and whole circuit with the core and amplifier extracted), no mismatch:
 
-| Corner | Agreement, extracted / schematic (K) | Model slope (mV/K) | Transistor slope (mV/K) | Model noise (K rms) |
+| Corner | Agreement (K) | Model slope (mV/K) | Transistor slope (mV/K) | Model noise (K rms) |
 |---|---|---|---|---|
-| tt | 0.0005 / 0.0005 | 3.0003 | 3.0003 | 0.0506 |
-| ss | 0.0022 / 0.0022 | 2.9844 | 2.9844 | 0.0512 |
-| ff | 0.0056 / 0.0056 | 3.0120 | 3.0120 | 0.0502 |
+| tt | 0.0004 | 2.9987 | 2.9986 | 0.0502 |
+| ss | 0.0014 | 2.9922 | 2.9922 | 0.0509 |
+| ff | 0.0035 | 3.0083 | 3.0084 | 0.0496 |
 
-The noise bench of the same run gives 0.0506 K at tt. The agreement at tt was 0.003 K before the amplifier's servo deck got the tight tolerances of the others. With 300 block samples (`make model-records`) the model predicts sigma 0.48 K at -40 C and 0.82 K at 125 C, against 0.46 K and 0.79 K from the transistors' 300 samples of `make mismatch`.
+The agreement at tt was 0.003 K before the amplifier's servo deck got the tight tolerances of the others. With 300 block samples (`make model-records`) the model predicts sigma 0.48 K at -40 C and 0.84 K at 125 C, against 0.44 K and 0.76 K from the transistors' 300 samples of `make mismatch`: about 10 % high, twice the sampling error, so the model is slightly pessimistic on this circuit.
 
 The locked row allows 0.2 K. A model that dropped the amplifier's offset would still read 0.19 K at ff (review runs: 0.32 K at tt, 0.47 K at ss), so the project holds its own row `model_agreement_margin` at 0.05 K. The planted slip `short_output_string` (the output string two units short) is caught twice: by the slope row on the transistors and by the project row `model_slope` on the model's slope, which the block benches move with it (2.87 mV/K at ss in a review run on a patched copy).
 
