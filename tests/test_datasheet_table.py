@@ -25,10 +25,11 @@ about = "Noise"
 '''
 
 
-def project(tmp_path, extracted, schematic=None):
+def project(tmp_path, extracted, schematic=None, supply=""):
     (tmp_path / "signoff/include").mkdir(parents=True)
     (tmp_path / "signoff/gotempsense.limits.toml").write_text(LIMITS)
     (tmp_path / "signoff/include/benches.toml").write_text("")
+    (tmp_path / "signoff/include/supply.toml").write_text(supply)
     for name, text in (("gotempsense", extracted), ("gotempsense-schematic", schematic or extracted)):
         folder = tmp_path / f"build/signoff/{name}/spec"
         folder.mkdir(parents=True)
@@ -104,3 +105,29 @@ def test_rewrite_without_markers_fails(tmp_path):
     path.write_text("no markers\n")
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.rewrite(path, "new")
+
+
+SUPPLY = '''
+[[spec]]
+name = "psrr_peak"
+max = 0
+unit = "dB"
+about = "Rejection peak"
+'''
+
+
+def test_a_supply_row_comes_from_the_extracted_run_alone(tmp_path):
+    values = "slope,tt,3.00,mV/K,x\nnoise,tt,0.05,K,x\n"
+    root = project(tmp_path, values + "psrr_peak,tt,7.3,dB,x\npsrr_peak,ff,10.3,dB,x\n", values, supply=SUPPLY)
+    text = datasheet_table.table(root)
+    line = row_line(text, "extracted", "psrr_peak")
+    assert "| 7.3 | 7.3 | 10.3 | ff | missed |" in line
+    assert not any("(psrr_peak)" in line and "schematic" in line for line in text.splitlines())
+
+
+def test_a_supply_row_missing_from_the_extracted_run_fails(tmp_path):
+    values = "slope,tt,3.00,mV/K,x\nnoise,tt,0.05,K,x\n"
+    root = project(tmp_path, values, supply=SUPPLY)
+    with pytest.raises(datasheet_table.TableError, match="psrr_peak has no value in the extracted run"):
+        datasheet_table.table(root)
+

@@ -8,7 +8,12 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIMIT_FILES = ["signoff/gotempsense.limits.toml", "signoff/include/benches.toml"]
+# rows of each file, and the runs that judge them; the supply benches run on the extraction only
+LIMIT_FILES = {
+    "signoff/gotempsense.limits.toml": ("extracted", "schematic"),
+    "signoff/include/benches.toml": ("extracted", "schematic"),
+    "signoff/include/supply.toml": ("extracted",),
+}
 BEGIN = "<!-- characteristics: written by tools/datasheet_table.py, begin -->"
 END = "<!-- characteristics: written by tools/datasheet_table.py, end -->"
 SOURCES = {
@@ -23,11 +28,11 @@ class TableError(Exception):
 
 def read_rows(root):
     rows = []
-    for name in LIMIT_FILES:
+    for name, runs in LIMIT_FILES.items():
         path = root / name
         if not path.is_file():
             raise TableError(f"{path}: missing")
-        rows += tomllib.loads(path.read_text()).get("spec", [])
+        rows += [(row, runs) for row in tomllib.loads(path.read_text()).get("spec", [])]
     return rows
 
 
@@ -80,8 +85,9 @@ def table(root):
     sources = {name: read_values(root / path) for name, (path, _) in SOURCES.items()}
     lines = ["| Row | Limit | Unit | Netlist | Min | Typ (tt) | Max | Where the worst is | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for row in read_rows(root):
-        for name, (_, label) in SOURCES.items():
+    for row, runs in read_rows(root):
+        for name in runs:
+            label = SOURCES[name][1]
             entries = sources[name].get(row["name"])
             if not entries:
                 raise TableError(f"row {row['name']} has no value in the {name} run")
