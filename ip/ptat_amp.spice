@@ -111,12 +111,14 @@ XSOURCE VG VBPFILTER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=4 ad=11.6 a
 
 * Miller capacitor and nulling resistor
 * 145 kOhm puts the zero near the VG pole; shorted, the margin falls below 55 degrees
+* 5.8 pF (59 by 49.5 um): with 4.9 pF the bias floor left the extracted loop a step overshoot
+* of 18.5 % at ff, 125 C
 XRNULL1 NULLSTART NULLTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XRNULL2 NULLTAP1 NULLTAP2 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XRNULL3 NULLTAP2 NULLTAP3 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XRNULL4 NULLTAP3 NULLTAP4 VSS sky130_fd_pr__res_high_po w=0.35 l=28
 XRNULL5 NULLTAP4 MILLER VSS sky130_fd_pr__res_high_po w=0.35 l=28
-XMILLER MILLER VG sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5
+XMILLER MILLER VG sky130_fd_pr__cap_mim_m3_1 w=59 l=49.5
 
 * well filter
 * 100 kOhm with 5 pF and the pair's own 22 pF: about 3 us, so ripple from 1 MHz up

@@ -327,14 +327,15 @@ class Mim:
 # through a met4 strap along the left or right edge.
 # Keep the met4 to a strap. Magic counts met4 over the bottom plate inside the capm as wiring
 # capacitance besides the MIM's own, so a full top plate would count about 4.5 % of it a second time.
-def mim(cell, x, y, side, strap_edge="left", strap_width=1.0):
-    rect(cell, CAPM, x, y, x + side, y + side)
-    plate = (x - MIM_PLATE, y - MIM_PLATE, x + side + MIM_PLATE, y + side + MIM_PLATE)
+def mim(cell, x, y, side, strap_edge="left", strap_width=1.0, width=None):
+    width = side if width is None else width
+    rect(cell, CAPM, x, y, x + width, y + side)
+    plate = (x - MIM_PLATE, y - MIM_PLATE, x + width + MIM_PLATE, y + side + MIM_PLATE)
     rect(cell, MET3, *plate)
     if strap_edge == "left":
         strap = (x + MIM_PLATE, y + MIM_PLATE, x + MIM_PLATE + strap_width, y + side - MIM_PLATE)
     else:
-        strap = (x + side - MIM_PLATE - strap_width, y + MIM_PLATE, x + side - MIM_PLATE, y + side - MIM_PLATE)
+        strap = (x + width - MIM_PLATE - strap_width, y + MIM_PLATE, x + width - MIM_PLATE, y + side - MIM_PLATE)
     rect(cell, MET4, *strap)
     cuts(cell, VIA3, 0.2, 0.2, *strap, MIM_VIA_MARGIN, MIM_VIA_MARGIN)
     return Mim(plate, strap)

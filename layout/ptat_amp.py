@@ -91,6 +91,7 @@ DELAY_RESISTOR = (20, 0.35, 100.0)
 
 # Miller capacitor, cap_mim_m3_1
 MILLER_SIDE = 49.5
+MILLER_WIDTH = 59.0
 TOP_PLATE_STRAP = 1.0
 
 DEVICE_GAP = 1.0
@@ -452,7 +453,7 @@ def main(path):
     bottom = min(hold.y0, delay.y0) + MIM_PLATE
     if bottom + side + MIM_PLATE > bias.tap_bottom - MIM_CLEARANCE:
         raise SystemExit("ptat_amp: the Miller capacitor reaches the bias row's devices")
-    capacitor = mim(cell, left, bottom, side, strap_edge="left", strap_width=TOP_PLATE_STRAP)
+    capacitor = mim(cell, left, bottom, side, strap_edge="left", strap_width=TOP_PLATE_STRAP, width=MILLER_WIDTH)
     rect(cell, MET3, risers["VG"], bottom + 2.0, capacitor.plate[0], bottom + 6.0)
     reach[risers["VG"]].append(bottom + 4.0)
     top_plate = "MILLER"
