@@ -372,8 +372,9 @@ are in ``doc/design_notes.md``, which names each run.
      - The gain margin is about 6 dB at 125 C (5.96 dB at ff); the floor costs 1.2 dB there, and
        the step overshoot is 14.2 % against the project's 16 %.
      - moderate
-     - Not changed; no row bounds the gain margin, and the step-overshoot row holds it. The
-       floor was kept at L 80 rather than enlarged.
+     - The floor was kept at L 80 rather than enlarged. On the extraction the step overshoot
+       then read 18.5 % at ff, 125 C, and Cc went from 4.93 to 5.8 pF: 11.2 % and 69.3 degrees
+       there (extracted).
      - ``loop`` and ``startup`` (step_overshoot) at every corner.
    * - V4
      - The supply rows have little room: supply_error 0.274 K at ff against 0.3 K, one of 30

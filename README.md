@@ -22,50 +22,58 @@ gotempsense is a PTAT temperature-sensing front end for a SKY130 power-managemen
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives each row with its min, typ and max over the corners, the main curves, the ADC interface, the supply sensitivity and the resolution against averaging time, each with the run that made it.
 
-The figures below come from `signoff run signoff/gotempsense.toml`, as `make test` runs it, with ptat_core and ptat_amp simulated from their extracted layouts (capacitance only) and the other two blocks as schematics. Its corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistance and capacitance high) and ff (1.98 V, 125 C, low), and the transfer sweeps -40 to 125 C at each. The schematic column is from `signoff run signoff/gotempsense_schematic.toml`, the same rows with all four blocks as schematics. The mismatch rows take samples 1 to 30 at tt, which are other draws on the extraction than on the schematic.
+The figures below come from `signoff run signoff/gotempsense.toml`, as `make test` runs it (the CI run of commit 4077e67 on a clean clone, 19 minutes for every configuration), with ptat_core and ptat_amp simulated from their extracted layouts (capacitance only) and the other two blocks as schematics. Its corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistance and capacitance high) and ff (1.98 V, 125 C, low), and the transfer sweeps -40 to 125 C at each. The schematic column is from `signoff run signoff/gotempsense_schematic.toml` in the same run, the same rows with all four blocks as schematics; the supply and enable rows run on the extraction only. The mismatch rows take samples 1 to 30 at tt, which are other draws on the extraction than on the schematic.
 
 | Row | Limit | Extracted, worst | Schematic, worst | Where | Status |
 |---|---|---|---|---|---|
-| VOUT against 3.00 mV/K x T, typical | at most 3 % | 0.636 % | 0.636 % | tt | met |
-| VOUT against 3.00 mV/K x T, every corner | at most 3 % | 0.652 % | 0.677 % | ss, ff | met |
-| Slope, -40 to 125 C, untrimmed | 2.91 to 3.09 mV/K | 2.9844 mV/K | 2.9843 mV/K | ss | met |
-| Deviation from the best-fit line | at most 0.5 K | 0.329 K | 0.327 K | ff | met |
-| Error at -40 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | 1.77 K | 2.37 K | tt, 30 samples | met |
-| Error at 125 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | 2.12 K | 3.00 K | tt, 30 samples | met |
-| Output noise, 10 Hz to 10 kHz | at most 0.08 K rms | 0.0506 K | 0.0506 K | tt | met |
-| Loop phase margin | at least 55 deg | 62.8 deg | 64.1 deg | ff, -40 C | met |
-| Start-up settle time | at most 40 us | 23.6 us | 23.3 us | ss, 27 C | met |
-| Supply current, enabled | at most 60 uA | 25.5 uA | 25.5 uA | tt | met |
-| Python model against the transistors | at most 0.2 K | 0.0056 K | 0.0056 K | ff | met |
-| Amplifier input offset, sigma (project row) | at most 0.5 mV | 0.207 mV | 0.289 mV | tt, 30 samples | met |
-| VG overshoot after a 50 nA step into VB (project row) | at most 16 % | 13.2 % | 12.4 % | ff, -40 C | met |
-| Supply current with EN low (project row) | at most 100 nA | 5.7 nA | 4.6 nA | tt | met |
-| Model's slope (project row) | 2.91 to 3.09 mV/K | 2.9844 mV/K | 2.9843 mV/K | ss | met |
-| Model against the transistors, the project's own bound | at most 0.05 K | 0.0056 K | 0.0056 K | ff | met |
-| Tail, pair and MP3 VSD - VDSAT (project rows, schematic only) | at least 0.07 V | | 0.149, 0.349, 0.154 V | ss, ff, ss | met |
+| VOUT against 3.00 mV/K x T, typical | at most 3 % | 0.526 % | 0.526 % | tt | met |
+| VOUT against 3.00 mV/K x T, every corner | at most 3 % | 0.657 % | 0.612 % | ss | met |
+| Slope, -40 to 125 C, untrimmed | 2.91 to 3.09 mV/K | 3.0084 mV/K | 3.0084 mV/K | ff | met |
+| Deviation from the best-fit line | at most 0.5 K | 0.310 K | 0.307 K | ff | met |
+| Error at -40 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | 1.54 K | 1.97 K | tt, 30 samples | met |
+| Error at 125 C after the 27 C correction, mean and 3 sigma | within +-3.0 K | 2.17 K | -2.32 K | tt, 30 samples | met |
+| Output noise, 10 Hz to 10 kHz | at most 0.08 K rms | 0.0502 K | 0.0502 K | tt | met |
+| Loop phase margin | at least 55 deg | 69.3 deg | 74.4 deg | ff, 125 C | met |
+| Start-up settle time | at most 40 us | 34.0 us | 25.4 us | ss, -40 C (extracted), tt, 27 C (schematic) | met |
+| Supply current, enabled | at most 60 uA | 26.7 uA | 26.7 uA | tt | met |
+| Python model against the transistors | at most 0.2 K | 0.0035 K | 0.0034 K | ff | met |
+| Amplifier input offset, sigma (project row) | at most 0.5 mV | 0.190 mV | 0.151 mV | tt, 30 samples | met |
+| VG overshoot after a 50 nA step into VB (project row) | at most 16 % | 11.2 % | 7.9 % | ff, 125 C | met |
+| Supply current with EN low (project row) | at most 100 nA | 6.2 nA | 5.1 nA | tt | met |
+| Model's slope (project row) | 2.91 to 3.09 mV/K | 3.0084 mV/K | 3.0084 mV/K | ff | met |
+| Model against the transistors, the project's own bound | at most 0.05 K | 0.0035 K | 0.0034 K | ff | met |
+| Tail, pair and MP3 VSD - VDSAT (project rows, schematic only) | at least 0.07 V | | 0.144, 0.347, 0.149 V | ss, ff, ss | met |
+| MP3 VSD - VDSAT at 1.62 V, 125 C (project row, schematic only) | at least 0.1 V | | 0.133 V | ff | met |
+| Supply change of VOUT over 1.62 to 1.98 V (project row) | at most 0.3 K | 0.274 K | | ff | met |
+| Corrected errors at 1.62 V, cold and hot (project rows) | within +-3.0 K | 1.47 K, -2.15 K | | tt, 30 samples | met |
+| Corrected errors at 1.98 V, cold and hot (project rows) | within +-3.0 K | 1.55 K, 2.25 K | | tt, 30 samples | met |
+| Supply step 1.62 to 1.98 V and back in 1 us, settle (project row) | at most 40 us | 32.8 us | | ss | met |
+| Start-up leg stays off through the step (project row) | at least 0 V | 0.142 V | | ss | met |
+| Supply current with EN low, every corner (project row) | at most 2 uA | 1.05 uA | | ff | met |
+| EN held at 0.3 to 0.8 of VDD: VOUT peak to peak (project row) | at most 1 mV | 0.002 mV | | ss | met |
+| EN held at 0.3 to 0.8 of VDD: off, or error (project row) | at most 3 % | 0.66 % | | ss | met |
+| EN held at 0.3 to 0.8 of VDD: trigger crowbar current (project row) | at most 5 uA | 1.41 uA | | ff, 0.3 of VDD | met |
+| EN rising over 1 ms, settle after the upper threshold (project row) | at most 40 us | 34.7 us | | ss | met |
+| Trigger hysteresis (project row) | at least 0.1 V | 0.234 V | | ff | met |
+| Shift of VOUT under 50 mV of supply ripple, 0.1 to 2 MHz (project row) | within +-0.2 K | -2.09 K | | ss, 300 kHz | pending |
+| Gain from the supply to VOUT, 10 Hz to 10 MHz (project row) | at most 0 dB | +10.3 dB | | ff | pending |
 
-Over 300 samples at tt the error after correction has mean + 3 sigma of 2.00 K at -40 C and 2.48 K at 125 C (`make mismatch`, extracted core and amplifier). The 30 schematic samples that the sign-off takes draw more offset than the population and read 3.00 K at 125 C, at the limit; `doc/design_notes.md` gives the spread by source and the attempts that led here. The stretch rows are printed and gate nothing: noise 0.051 K against 0.04 K, and the corrected error against 2.0 K. Both are out of reach with the kit's models by analysis (the pnp XTI mismatch alone is 1.95 K at 3 sigma hot, and the pnp flicker noise alone 0.039 K). `signoff/pending` is empty: both whole-circuit configurations and both drawn blocks read SIGNOFF PASS.
+Over 300 samples at tt the error after correction has mean + 3 sigma of 1.93 K at -40 C and 2.32 K at 125 C at 1.8 V, and 2.73 K at 125 C when the correction and the reading are both at 1.62 V (`make mismatch`, extracted core and amplifier); `doc/design_notes.md` gives the spread by source and the attempts that led here. The stretch rows are printed and gate nothing: noise 0.050 K against 0.04 K, the corrected error against 2.0 K, and the supply rejection against -20 dB. The first two are out of reach with the kit's models by analysis (the pnp XTI mismatch alone is 1.95 K at 3 sigma hot, and the pnp flicker noise alone 0.039 K).
+
+`signoff/pending` holds the two supply-ripple rows, missed after four recorded attempts with their best figures and the analysis, and the parts of the next issue that are not built yet (ptat_output and ptat_startup layouts, the top cell and its planted slip). Every configuration reads SIGNOFF PASS except `signoff/gotempsense.toml`, which reads SIGNOFF OPEN on those two rows. Supply ripple between about 50 kHz and 1 MHz reaches VOUT amplified: the datasheet's Supply rejection and ripple section gives the figures and what to do about it.
 
 The drawn blocks pass DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`, which also hold the slope (core extracted) and the phase margin (amplifier extracted) at every corner.
 
 | Block | Area | Worst figure of its own configuration |
 |---|---|---|
-| ptat_core | 9,132 um2 (budget 20,000) | slope 2.9844 mV/K at ss |
-| ptat_amp | 42,702 um2 (budget 50,000) | phase margin 63.1 deg at ff, -40 C |
+| ptat_core | 11,602 um2 (budget 20,000) | slope 3.0083 mV/K at ff |
+| ptat_amp | 49,833 um2 (budget 50,000) | phase margin 70.8 deg at ff, 125 C |
 
 Plots of the layouts come with the datasheet.
 
 ### Supply sensitivity
 
-VOUT changes with the supply mostly at the hot end, where MP3 has the least headroom. From the transfer bench in `signoff run signoff/gotempsense.toml` (extracted), over 1.62 to 1.98 V:
-
-| Corner | -40 C | 27 C | 125 C | Largest change over the range |
-|---|---|---|---|---|
-| tt | 0.15 %/V | 0.16 %/V | 0.76 %/V | 1.09 K |
-| ss | 0.16 %/V | 0.16 %/V | 0.71 %/V | 1.01 K |
-| ff | 0.14 %/V | 0.15 %/V | 0.84 %/V | 1.21 K |
-
-At 125 C most of the change lies between 1.62 V and 1.8 V (2.6 mV of the 3.3 mV at tt). It also moves the error after the 27 C correction when the correction is made at the supply in use: at tt with no mismatch the error at 125 C is -0.69 K at 1.62 V, +0.05 K at 1.8 V and +0.17 K at 1.98 V (scratch transfer runs on the schematic), and at 1.62 V the mean - 3 sigma over 300 samples reaches -3.15 K. The specification's error rows are judged at tt and 1.8 V; `doc/design_review.rst` (R9) gives what a fix would cost.
+The core's mirrors drive VA and VB through drain strings that keep them as near the edge of saturation as the output mirror, so the three follow the supply together. From the transfer bench of the CI run (extracted), the largest change of VOUT over 1.62 to 1.98 V at -40, 27 and 125 C is 0.25 K at tt, 0.23 K at ss and 0.27 K at ff (1.09 to 1.21 K in the first release). With no mismatch at tt the corrected error at 125 C is -0.35 K with the correction and the reading both at 1.62 V, +0.06 K at 1.8 V and +0.14 K at 1.98 V.
 
 ## Pins
 

@@ -1,6 +1,6 @@
 # gotempsense datasheet
 
-gotempsense is a PTAT temperature-sensing front end in SKY130, analog IP whose core and error amplifier are drawn; its start-up leg and output stage are schematics so far (see Not verified). It gives your ADC a voltage of 3.00 mV/K times the absolute temperature: 0.70 V at -40 C, 0.90 V at 27 C and 1.19 V at 125 C. It runs from one 1.62 to 1.98 V supply, draws about 27 uA, and needs no trim circuit. You correct its gain once, at 27 C, in your own logic or firmware.
+gotempsense is a PTAT temperature-sensing front end in SKY130, analog IP whose core and error amplifier are drawn; its start-up block and output stage are schematics so far (see Not verified). It gives your ADC a voltage of 3.00 mV/K times the absolute temperature: 0.70 V at -40 C, 0.90 V at 27 C and 1.19 V at 125 C. It runs from one 1.62 to 1.98 V supply, draws about 27 uA, and needs no trim circuit. You correct its gain once, at 27 C, in your own logic or firmware.
 
 Every figure on this page names the run that made it and says what was simulated: **extracted** (ptat_core and ptat_amp from their drawn layouts, capacitance only, with ptat_startup and ptat_output as schematics), **schematic** (all four blocks as schematics) or **model** (the Python model in `model/`, which takes its parameters from block simulations at the same corner). Nothing here was measured on silicon.
 
@@ -19,7 +19,7 @@ Every figure on this page names the run that made it and says what was simulated
                                    VA, VB from core to amplifier inputs
 ```
 
-Two pnp_05v5 junctions at a 1:8 area ratio (a common-centroid 3 by 3 array) give a difference of VBE that is proportional to absolute temperature. A two-stage error amplifier holds VA (Q1's emitter) and VB (the top of R1 above the Q2 array) at the same voltage, so R1 (3 units of res_high_po, about 10.8 kOhm) carries a PTAT current of about 5 uA at 27 C. MP3 copies that current into R_out (49 5/6 units of the same resistor, about 180 kOhm), and the ratio of the two resistors sets the gain. The amplifier is compensated by a MIM capacitor in series with a res_high_po nulling resistor; with it the loop holds at least 62.8 degrees of phase margin at every corner (extracted, loop bench). A start-up leg pulls the mirror gates low after EN rises until the core carries current.
+Two pnp_05v5 junctions at a 1:8 area ratio (a common-centroid 3 by 3 array) give a difference of VBE that is proportional to absolute temperature. A two-stage error amplifier holds VA (Q1's emitter) and VB (the top of R1 above the Q2 array) at the same voltage, so R1 (3 units of res_high_po, about 10.8 kOhm) carries a PTAT current of about 5 uA at 27 C. MP3 copies that current into R_out (49 2/5 units of the same resistor, about 180 kOhm), and the ratio of the two resistors sets the gain. The amplifier is compensated by a MIM capacitor in series with a res_high_po nulling resistor; with it the loop holds at least 69.3 degrees of phase margin at every corner (extracted, loop bench of the CI run). The amplifier's bias is filtered to VDD and its input pair sits on a filtered well, so that supply ripple above about 2 MHz stays out of the loop. A Schmitt trigger on EN switches every block on and off together, and a start-up leg pulls the mirror gates low after EN rises until the core carries current.
 
 ## Pins
 
@@ -52,44 +52,60 @@ Each row of the specification and of the project's own rows, from the sign-off r
 <!-- characteristics: written by tools/datasheet_table.py, begin -->
 | Row | Limit | Unit | Netlist | Min | Typ (tt) | Max | Where the worst is | Status |
 |---|---|---|---|---|---|---|---|---|
-| PTAT output against 3.00 mV/K x T, -40 to 125 C, typical corner (function_typical) | <= 3 | % | core and amplifier extracted | 0.6361 | 0.6361 | 0.6361 | tt | met |
-| PTAT output against 3.00 mV/K x T, -40 to 125 C, typical corner (function_typical) | <= 3 | % | all four blocks schematic | 0.6362 | 0.6362 | 0.6362 | tt | met |
-| PTAT output against 3.00 mV/K x T, -40 to 125 C, every corner (function) | <= 3 | % | core and amplifier extracted | 0.6317 | 0.6361 | 0.6518 | ss | met |
-| PTAT output against 3.00 mV/K x T, -40 to 125 C, every corner (function) | <= 3 | % | all four blocks schematic | 0.606 | 0.6362 | 0.6769 | ff | met |
-| Slope from -40 to 125 C, least-squares, untrimmed (extracted core once drawn) (slope) | >= 2.91, <= 3.09 | mV/K | core and amplifier extracted | 2.984 | 3 | 3.012 | ss | met |
-| Slope from -40 to 125 C, least-squares, untrimmed (extracted core once drawn) (slope) | >= 2.91, <= 3.09 | mV/K | all four blocks schematic | 2.984 | 3 | 3.012 | ss | met |
-| Deviation from the best-fit line, -40 to 125 C (linearity) | <= 0.5 | K | core and amplifier extracted | 0.161 | 0.2836 | 0.3292 | ff | met |
-| Deviation from the best-fit line, -40 to 125 C (linearity) | <= 0.5 | K | all four blocks schematic | 0.1608 | 0.283 | 0.3265 | ff | met |
-| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | core and amplifier extracted | -0.5853 |  | 1.772 | tt, 3sigma of 30 samples | met |
-| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | all four blocks schematic | -1.087 |  | 2.368 | tt, 3sigma of 30 samples | met |
-| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | core and amplifier extracted | -1.776 |  | 2.118 | tt, 3sigma of 30 samples | met |
-| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | all four blocks schematic | -2.765 |  | 2.997 | tt, 3sigma of 30 samples | met |
-| Output noise 10 Hz to 10 kHz divided by the slope, rms (noise) | <= 0.08 | K | core and amplifier extracted | 0.05061 | 0.05061 | 0.05061 | tt | met |
-| Output noise 10 Hz to 10 kHz divided by the slope, rms (noise) | <= 0.08 | K | all four blocks schematic | 0.05061 | 0.05061 | 0.05061 | tt | met |
-| Loop phase margin, double injection at the amplifier output (phase_margin) | >= 55 | deg | core and amplifier extracted | 62.82 |  | 71.63 | ff temp=-40 | met |
-| Loop phase margin, double injection at the amplifier output (phase_margin) | >= 55 | deg | all four blocks schematic | 64.13 |  | 73.47 | ff temp=-40 | met |
-| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | core and amplifier extracted | 17.33 |  | 23.62 | ss temp=27 | met |
-| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | all four blocks schematic | 16.17 |  | 23.33 | ss temp=27 | met |
-| Supply current when enabled (supply_current) | <= 60 | uA | core and amplifier extracted | 25.49 | 25.49 | 25.49 | tt | met |
-| Supply current when enabled (supply_current) | <= 60 | uA | all four blocks schematic | 25.49 | 25.49 | 25.49 | tt | met |
-| Python model against the transistors, -40 to 125 C (model_agreement) | <= 0.2 | K | core and amplifier extracted | 0.0005227 | 0.0005227 | 0.00561 | ff | met |
-| Python model against the transistors, -40 to 125 C (model_agreement) | <= 0.2 | K | all four blocks schematic | 0.0004824 | 0.0004824 | 0.005576 | ff | met |
-| noise_stretch (noise_stretch) | <= 0.04 | K | core and amplifier extracted | 0.05061 | 0.05061 | 0.05061 | tt | stretch, missed |
-| noise_stretch (noise_stretch) | <= 0.04 | K | all four blocks schematic | 0.05061 | 0.05061 | 0.05061 | tt | stretch, missed |
-| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -0.5853 |  | 1.772 | tt, 3sigma of 30 samples | stretch, met |
-| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | all four blocks schematic | -1.087 |  | 2.368 | tt, 3sigma of 30 samples | stretch, missed |
-| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -1.776 |  | 2.118 | tt, 3sigma of 30 samples | stretch, missed |
-| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | all four blocks schematic | -2.765 |  | 2.997 | tt, 3sigma of 30 samples | stretch, missed |
-| Amplifier input offset, VA - VB at 27 C, sigma of mismatch (offset) | <= 0.5 | mV | core and amplifier extracted | 0.2067 |  | 0.2067 | tt, sigma of 30 samples | met |
-| Amplifier input offset, VA - VB at 27 C, sigma of mismatch (offset) | <= 0.5 | mV | all four blocks schematic | 0.2891 |  | 0.2891 | tt, sigma of 30 samples | met |
-| Overshoot of VG after a 50 nA step into VB; 16 % is what 55 degrees of margin gives in this loop at tt, 27 C (step_overshoot) | <= 16 | % | core and amplifier extracted | 5.525 |  | 13.21 | ff temp=-40 | met |
-| Overshoot of VG after a 50 nA step into VB; 16 % is what 55 degrees of margin gives in this loop at tt, 27 C (step_overshoot) | <= 16 | % | all four blocks schematic | 5.618 |  | 12.45 | ff temp=-40 | met |
-| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | core and amplifier extracted | 5.702 | 5.702 | 5.702 | tt | met |
-| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | all four blocks schematic | 4.627 | 4.627 | 4.627 | tt | met |
-| Slope of the model built from the block benches, -40 to 125 C, held as the slope row (model_slope) | >= 2.91, <= 3.09 | mV/K | core and amplifier extracted | 2.984 | 3 | 3.012 | ss | met |
-| Slope of the model built from the block benches, -40 to 125 C, held as the slope row (model_slope) | >= 2.91, <= 3.09 | mV/K | all four blocks schematic | 2.984 | 3 | 3.012 | ss | met |
-| Model against the transistors, the project's own bound: a model that dropped the amplifier's offset would read 0.19 K at ff (model_agreement_margin) | <= 0.05 | K | core and amplifier extracted | 0.0005227 | 0.0005227 | 0.00561 | ff | met |
-| Model against the transistors, the project's own bound: a model that dropped the amplifier's offset would read 0.19 K at ff (model_agreement_margin) | <= 0.05 | K | all four blocks schematic | 0.0004824 | 0.0004824 | 0.005576 | ff | met |
+| PTAT output against 3.00 mV/K x T, -40 to 125 C, typical corner (function_typical) | <= 3 | % | core and amplifier extracted | 0.5258 | 0.5258 | 0.5258 | tt | met |
+| PTAT output against 3.00 mV/K x T, -40 to 125 C, typical corner (function_typical) | <= 3 | % | all four blocks schematic | 0.5258 | 0.5258 | 0.5258 | tt | met |
+| PTAT output against 3.00 mV/K x T, -40 to 125 C, every corner (function) | <= 3 | % | core and amplifier extracted | 0.4476 | 0.5258 | 0.6573 | ss | met |
+| PTAT output against 3.00 mV/K x T, -40 to 125 C, every corner (function) | <= 3 | % | all four blocks schematic | 0.492 | 0.5258 | 0.6122 | ss | met |
+| Slope from -40 to 125 C, least-squares, untrimmed (extracted core once drawn) (slope) | >= 2.91, <= 3.09 | mV/K | core and amplifier extracted | 2.992 | 2.999 | 3.008 | ff | met |
+| Slope from -40 to 125 C, least-squares, untrimmed (extracted core once drawn) (slope) | >= 2.91, <= 3.09 | mV/K | all four blocks schematic | 2.992 | 2.999 | 3.008 | ff | met |
+| Deviation from the best-fit line, -40 to 125 C (linearity) | <= 0.5 | K | core and amplifier extracted | 0.183 | 0.2587 | 0.3097 | ff | met |
+| Deviation from the best-fit line, -40 to 125 C (linearity) | <= 0.5 | K | all four blocks schematic | 0.1827 | 0.2581 | 0.3073 | ff | met |
+| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | core and amplifier extracted | -0.6103 |  | 1.542 | tt, 3sigma of 30 samples | met |
+| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | all four blocks schematic | -0.4128 |  | 1.972 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | core and amplifier extracted | -1.639 |  | 2.173 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | all four blocks schematic | -2.324 |  | 1.786 | tt, 3sigma of 30 samples | met |
+| Output noise 10 Hz to 10 kHz divided by the slope, rms (noise) | <= 0.08 | K | core and amplifier extracted | 0.05022 | 0.05022 | 0.05022 | tt | met |
+| Output noise 10 Hz to 10 kHz divided by the slope, rms (noise) | <= 0.08 | K | all four blocks schematic | 0.05021 | 0.05021 | 0.05021 | tt | met |
+| Loop phase margin, double injection at the amplifier output (phase_margin) | >= 55 | deg | core and amplifier extracted | 69.33 |  | 83.6 | ff temp=125 | met |
+| Loop phase margin, double injection at the amplifier output (phase_margin) | >= 55 | deg | all four blocks schematic | 74.4 |  | 86.44 | ff temp=125 | met |
+| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | core and amplifier extracted | 22.76 |  | 33.98 | ss temp=-40 | met |
+| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | all four blocks schematic | 18.84 |  | 25.36 | tt temp=27 | met |
+| Supply current when enabled (supply_current) | <= 60 | uA | core and amplifier extracted | 26.7 | 26.7 | 26.7 | tt | met |
+| Supply current when enabled (supply_current) | <= 60 | uA | all four blocks schematic | 26.7 | 26.7 | 26.7 | tt | met |
+| Python model against the transistors, -40 to 125 C (model_agreement) | <= 0.2 | K | core and amplifier extracted | 0.00039 | 0.00039 | 0.003475 | ff | met |
+| Python model against the transistors, -40 to 125 C (model_agreement) | <= 0.2 | K | all four blocks schematic | 0.0004142 | 0.0004142 | 0.003436 | ff | met |
+| noise_stretch (noise_stretch) | <= 0.04 | K | core and amplifier extracted | 0.05022 | 0.05022 | 0.05022 | tt | stretch, missed |
+| noise_stretch (noise_stretch) | <= 0.04 | K | all four blocks schematic | 0.05021 | 0.05021 | 0.05021 | tt | stretch, missed |
+| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -0.6103 |  | 1.542 | tt, 3sigma of 30 samples | stretch, met |
+| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | all four blocks schematic | -0.4128 |  | 1.972 | tt, 3sigma of 30 samples | stretch, met |
+| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -1.639 |  | 2.173 | tt, 3sigma of 30 samples | stretch, missed |
+| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | all four blocks schematic | -2.324 |  | 1.786 | tt, 3sigma of 30 samples | stretch, missed |
+| Amplifier input offset, VA - VB at 27 C, sigma of mismatch (offset) | <= 0.5 | mV | core and amplifier extracted | 0.1896 |  | 0.1896 | tt, sigma of 30 samples | met |
+| Amplifier input offset, VA - VB at 27 C, sigma of mismatch (offset) | <= 0.5 | mV | all four blocks schematic | 0.1514 |  | 0.1514 | tt, sigma of 30 samples | met |
+| Overshoot of VG after a 50 nA step into VB; 16 % is what 55 degrees of margin gives in this loop at tt, 27 C (step_overshoot) | <= 16 | % | core and amplifier extracted | 2.347 |  | 11.2 | ff temp=125 | met |
+| Overshoot of VG after a 50 nA step into VB; 16 % is what 55 degrees of margin gives in this loop at tt, 27 C (step_overshoot) | <= 16 | % | all four blocks schematic | 2.366 |  | 7.885 | ff temp=125 | met |
+| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | core and amplifier extracted | 6.173 | 6.173 | 6.173 | tt | met |
+| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | all four blocks schematic | 5.103 | 5.103 | 5.103 | tt | met |
+| Slope of the model built from the block benches, -40 to 125 C, held as the slope row (model_slope) | >= 2.91, <= 3.09 | mV/K | core and amplifier extracted | 2.992 | 2.999 | 3.008 | ff | met |
+| Slope of the model built from the block benches, -40 to 125 C, held as the slope row (model_slope) | >= 2.91, <= 3.09 | mV/K | all four blocks schematic | 2.992 | 2.999 | 3.008 | ff | met |
+| Model against the transistors, the project's own bound: a model that dropped the amplifier's offset would read 0.19 K at ff (model_agreement_margin) | <= 0.05 | K | core and amplifier extracted | 0.00039 | 0.00039 | 0.003475 | ff | met |
+| Model against the transistors, the project's own bound: a model that dropped the amplifier's offset would read 0.19 K at ff (model_agreement_margin) | <= 0.05 | K | all four blocks schematic | 0.0004142 | 0.0004142 | 0.003436 | ff | met |
+| Shift of the mean of VOUT under a 50 mV peak sine on the supply, read at 3.00 mV/K (ripple_shift) | >= -0.2, <= 0.2 | K | core and amplifier extracted | -2.091 |  | 0.2753 | ss ripple_frequency=300000.0 | missed |
+| Largest gain from the supply to VOUT, 10 Hz to 10 MHz: no ripple frequency is amplified (psrr_peak) | <= 0 | dB | core and amplifier extracted | 7.26 | 8.047 | 10.35 | ff | missed |
+| Largest gain from the supply to VOUT, 10 Hz to 10 MHz (psrr_peak_stretch) | <= -20 | dB | core and amplifier extracted | 7.26 | 8.047 | 10.35 | ff | stretch, missed |
+| VOUT within 0.3 mV of final after a 0.36 V supply step in 1 us, either way, from the start of the edge (line_settle) | <= 40 | us | core and amplifier extracted | 19.09 | 25.46 | 32.83 | ss | met |
+| The start-up pull-down stays off through both supply steps: its gate never falls below its source (line_startup_off) | >= 0 | V | core and amplifier extracted | 0.1415 | 0.2922 | 0.2922 | ss | met |
+| Largest change of VOUT from 1.62 to 1.98 V at -40, 27 and 125 C, read at 3.00 mV/K (supply_error) | <= 0.3 | K | core and amplifier extracted | 0.2316 | 0.2495 | 0.2744 | ff | met |
+| Error at -40 C after the 27 C gain correction, correction and reading at 1.62 V, 3 sigma of mismatch (error_cold_low_supply) | >= -3, <= 3 | K | core and amplifier extracted | -0.6818 |  | 1.465 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, correction and reading at 1.62 V, 3 sigma of mismatch (error_hot_low_supply) | >= -3, <= 3 | K | core and amplifier extracted | -2.145 |  | 1.827 | tt, 3sigma of 30 samples | met |
+| Error at -40 C after the 27 C gain correction, correction and reading at 1.98 V, 3 sigma of mismatch (error_cold_high_supply) | >= -3, <= 3 | K | core and amplifier extracted | -0.5976 |  | 1.552 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, correction and reading at 1.98 V, 3 sigma of mismatch (error_hot_high_supply) | >= -3, <= 3 | K | core and amplifier extracted | -1.553 |  | 2.249 | tt, 3sigma of 30 samples | met |
+| VOUT peak to peak over the last 50 us with EN held at a share of the supply: no oscillation (enable_steady) | <= 1 | mV | core and amplifier extracted | 5.071e-11 |  | 0.002076 | ss enable_fraction=0.5 | met |
+| With EN held at a share of the supply, VOUT is off (below 10 mV, read as 0) or within 3 % of 3.00 mV/K x T (enable_state) | <= 3 | % | core and amplifier extracted | 0 |  | 0.6578 | ss enable_fraction=0.5 | met |
+| Supply current beyond that of the state shown, EN held at a share of the supply; when off, the whole current (enable_crowbar) | <= 5 | uA | core and amplifier extracted | 0.001729 |  | 1.412 | ff enable_fraction=0.3 | met |
+| VOUT within 0.3 mV of final after EN, rising over 1 ms, crosses the trigger's upper threshold (enable_ramp_settle) | <= 40 | us | core and amplifier extracted | 22.96 | 27.94 | 34.69 | ss | met |
+| Hysteresis of the enable trigger, from EN ramped over 1 ms up and down (enable_hysteresis) | >= 0.1 | V | core and amplifier extracted | 0.2343 | 0.2907 | 0.3368 | ff | met |
+| Supply current with EN low, 200 us after EN falls, at every corner (disabled_current_corners) | <= 2000 | nA | core and amplifier extracted | 4.8 | 6.173 | 1047 | ff | met |
 <!-- characteristics: written by tools/datasheet_table.py, end -->
 
 The stretch rows (noise 0.04 K, corrected error 2.0 K) gate nothing. Both are out of reach with the kit's models: the pnp XTI mismatch alone gives 3 x 0.65 K at 125 C, and the pnp base-current flicker noise alone 0.039 K rms.
@@ -137,11 +153,11 @@ Output noise density at tt, 27 C (`make curves`: noise_density bench, `.noise` f
 
 ![Output noise density](img/noise_density.png)
 
-Loop gain and phase at the corner with the least phase margin, ff, 1.98 V, 125 C (`make curves`: loop bench, double injection at the amplifier output with the full mirror-gate load, extracted). Crossover is at 303 kHz with 60.9 degrees of phase margin and 5.9 dB of gain margin; the DC loop gain is 57.8 dB. At -40 C and 27 C the margins are 70.7 and 67.1 degrees and 8.8 and 7.3 dB.
+Loop gain and phase at the corner with the least phase margin, ff, 1.98 V, 125 C (`make curves`: loop bench, double injection at the amplifier output with the full mirror-gate load, extracted). Crossover is at 282 kHz with 69.3 degrees of phase margin and 5.8 dB of gain margin; the DC loop gain is 57.8 dB. At -40 C and 27 C the margins are 77.7 and 75.0 degrees and 8.7 and 7.2 dB.
 
 ![Loop gain and phase](img/loop_gain.png)
 
-Start-up from a 10 us supply ramp with EN tied to the supply, at tt, 27 C and at the slowest run of tt and ss (`make curves`: startup bench, extracted). VOUT is within 0.3 mV of final 24.3 us after the end of the ramp at tt, 27 C and 31.3 us at ss, -40 C. The start-up row also times the IP from EN rising after 50 us low and after a long time low; the slowest of the three starts is 34.0 us at ss, -40 C.
+Start-up from a 10 us supply ramp with EN tied to the supply, at tt, 27 C and at the slowest run of tt and ss (`make curves`: startup bench, extracted). VOUT is within 0.3 mV of final 24.2 us after the end of the ramp at tt, 27 C and 31.3 us at ss, -40 C. The start-up row also times the IP from EN rising after 50 us low and after a long time low; the slowest of the three starts is 34.0 us at ss, -40 C.
 
 ![Start-up waveform](img/startup.png)
 
@@ -193,52 +209,52 @@ If you correct the gain at one supply and read at another, add this change to th
 
 ## Supply rejection and ripple
 
-The gain from the supply to VOUT (psrr bench, ac on the supply source behind its 10 Ohm, from `make curves`, extracted) is low at DC, but rises above 0 dB near the loop's crossover, from about 50 kHz to 1 MHz. Above the amplifier's dominant pole the Miller loop holds the mirror gates toward VSS, so MP1 to MP3 see the supply ripple across their VSG, and the output mirror passes it to VOUT through R_out.
+The gain from the supply to VOUT (psrr bench, ac on the supply source behind its 10 Ohm, from the CI run's `signoff run signoff/gotempsense.toml` and plotted by `make curves`, extracted) is low at DC, but rises above 0 dB near the loop's crossover, from about 50 kHz to 1 MHz. Above the amplifier's dominant pole the Miller loop holds the mirror gates toward VSS, so MP1 to MP3 see the supply ripple across their VSG, and the output mirror passes it to VOUT through R_out.
 
 ![Gain from the supply to VOUT](img/supply_rejection.png)
 
 | Corner | At 10 Hz | Peak | At |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | -59.6 dB | +8.0 dB | 473 kHz |
-| ss, 1.62 V, -40 C | -48.5 dB | +7.5 dB | 150 kHz |
-| ff, 1.98 V, 125 C | -62.3 dB | +10.3 dB | 531 kHz |
+| tt, 1.8 V, 27 C | -59.5 dB | +8.0 dB | 501 kHz |
+| ss, 1.62 V, -40 C | -48.5 dB | +7.3 dB | 141 kHz |
+| ff, 1.98 V, 125 C | -62.3 dB | +10.3 dB | 562 kHz |
 
-**The specification's 0 dB row is not met.** A 50 mV peak sine on the supply, started from the quiet operating point, moves the mean of VOUT as well (ripple bench, `signoff sim signoff/gotempsense.toml ripple --corner C`, extracted). The shift is read at 3.00 mV/K over the last 50 us; the ripple is VOUT's peak to peak:
+**The specification's 0 dB row is not met.** A 50 mV peak sine on the supply, started from the quiet operating point, moves the mean of VOUT as well (ripple bench of the CI run, extracted). The shift is read at 3.00 mV/K over the last 50 us; the ripple is VOUT's peak to peak:
 
 | Corner | 100 kHz | 300 kHz | 600 kHz | 1 MHz | 2 MHz |
 |---|---|---|---|---|---|
-| tt, shift | -0.40 K | -1.21 K | -0.55 K | +0.13 K | -0.09 K |
-| tt, ripple | 160 mV | 228 mV | 169 mV | 27 mV | 1.9 mV |
-| ss, shift | -1.25 K | -2.10 K | +0.25 K | +0.16 K | -0.20 K |
-| ss, ripple | 222 mV | 211 mV | 102 mV | 17 mV | 1.0 mV |
-| ff, shift | -0.15 K | -0.70 K | -0.98 K | +0.10 K | -0.05 K |
-| ff, ripple | 116 mV | 240 mV | 268 mV | 42 mV | 3.2 mV |
+| tt, shift | -0.46 K | -1.16 K | -0.65 K | +0.13 K | -0.09 K |
+| tt, ripple | 169 mV | 217 mV | 179 mV | 28 mV | 1.9 mV |
+| ss, shift | -1.31 K | -2.09 K | +0.28 K | +0.17 K | -0.20 K |
+| ss, ripple | 223 mV | 205 mV | 106 mV | 17 mV | 0.9 mV |
+| ff, shift | -0.19 K | -0.68 K | -1.18 K | +0.10 K | -0.06 K |
+| ff, ripple | 127 mV | 227 mV | 283 mV | 43 mV | 3.2 mV |
 
 The project's row holds the shift within 0.2 K and is met at 1 and 2 MHz only. If your supply carries ripple between about 50 kHz and 1 MHz, filter the IP's supply to a corner well below 50 kHz (for example 100 Ohm with 100 nF, which drops at most 4 mV at the IP's 40 uA; not simulated here) or average the reading over whole ripple periods and budget the shift above. A buck regulator switching at 2 MHz or faster with 50 mV of ripple moves the reading by at most 0.2 K.
 
 ## Supply steps
 
-A supply step from 1.62 to 1.98 V and back, with 1 us edges (linestep bench, `signoff sim ... linestep`, extracted). VOUT is within 0.3 mV of final after the times below, counted from the start of the edge, and the start-up leg stays off (its gate stays at least 0.19 V above its source).
+A supply step from 1.62 to 1.98 V and back, with 1 us edges (linestep bench of the CI run, extracted). VOUT is within 0.3 mV of final after the times below, counted from the start of the edge, and the start-up leg stays off (its gate stays at least 0.14 V above its source).
 
 | Corner | Rising step | Falling step | Largest excursion of VOUT |
 |---|---|---|---|
-| tt | 19.4 us | 24.0 us | 585 mV |
-| ss | 22.3 us | 30.5 us | 627 mV |
-| ff | 15.7 us | 17.6 us | 528 mV |
+| tt | 20.5 us | 25.5 us | 604 mV |
+| ss | 23.8 us | 32.8 us | 644 mV |
+| ff | 16.7 us | 19.1 us | 549 mV |
 
-Discard readings taken within 31 us of a supply step of this size.
+Discard readings taken within 33 us of a supply step of this size.
 
 ## Enable
 
-EN enters through a series resistor and a clamp diode into a CMOS Schmitt trigger in the VDD domain, which switches every block on and off together. From EN ramped over 1 ms up and down (enable_ramp bench, extracted):
+EN enters through a series resistor and a clamp diode into a CMOS Schmitt trigger in the VDD domain, which switches every block on and off together. From EN ramped over 1 ms up and down (enable_ramp bench of the CI run, extracted):
 
 | Corner | Upper threshold | Lower threshold | Hysteresis | VOUT valid after the upper threshold |
 |---|---|---|---|---|
-| tt, 1.8 V | 0.780 V | 0.489 V | 0.291 V | 28.0 us |
-| ss, 1.62 V | 0.756 V | 0.419 V | 0.337 V | 34.1 us |
+| tt, 1.8 V | 0.780 V | 0.489 V | 0.291 V | 27.9 us |
+| ss, 1.62 V | 0.756 V | 0.419 V | 0.337 V | 34.7 us |
 | ff, 1.98 V | 0.802 V | 0.568 V | 0.234 V | 23.0 us |
 
-`make crossings` puts the thresholds between 0.412 V (sf, 1.62 V) and 0.909 V (fs, 1.98 V). Drive EN above 1.0 V to run the IP and below 0.35 V to turn it off. With EN held anywhere between the rails from the off state (0.3 to 0.8 of VDD, enable bench, extracted) the IP is either off or running within 0.66 % of 3.00 mV/K x T, VOUT holds within 2.2 uV peak to peak, and the trigger draws at most 0.53 uA beyond the state shown (tt, 0.4 of VDD; 1.41 uA at ff, 125 C with the IP off, leakage included). While EN is low VOUT is pulled to VSS: 2.1 mV at ff, 125 C.
+`make crossings` puts the thresholds between 0.412 V (sf, 1.62 V) and 0.909 V (fs, 1.98 V). Drive EN above 1.0 V to run the IP and below 0.35 V to turn it off. With EN held anywhere between the rails from the off state (0.3 to 0.8 of VDD, enable bench of the CI run, extracted) the IP is either off or running within 0.66 % of 3.00 mV/K x T, VOUT holds within 2.2 uV peak to peak, and the trigger draws at most 0.53 uA beyond the state shown (tt, 0.4 of VDD; 1.41 uA at ff, 125 C with the IP off, leakage included). While EN is low VOUT is pulled to VSS: 2.1 mV at ff, 125 C.
 
 ## Supply current
 
@@ -303,6 +319,8 @@ ptat_startup and ptat_output are not drawn; their figures come from their schema
 - The skewed corners (sf, fs) and the resistor corners against the transistor ones are run by `make crossings`, outside CI, on the transfer, loop and start-up benches only.
 - Aging, stress from packaging, self-heating and substrate noise from the rest of the chip are not modelled.
 - ptat_startup and ptat_output are not drawn, and there is no layout of the top cell and no abstract view (LEF) for placement.
+- `make interface`, `make model-records` and `make crossings` ran with the Miller capacitor at 4.93 pF, before it went to 5.8 pF. Their DC figures (output resistance, supply sensitivity, supply current, the model's spread) do not depend on it; the start-up excursion and the settling of the sampling capacitor were not run again.
+- The supply-ripple rows of the project are missed (see Supply rejection and ripple).
 - Only DRC and LVS of the drawn blocks were run; the antenna and density rules were not checked.
 - Supply ripple is run as a 50 mV sine at 100 kHz, 1 MHz and 2 MHz only, and supply steps as 0.36 V in 1 us; other waveforms (load-step spikes, the regulator's own start-up) are not.
 - The resolution for averaging times of 10 us and less comes from the model above the loop's crossover, where it is an estimate.

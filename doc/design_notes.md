@@ -11,7 +11,7 @@ The blocks were sized from the gm/ID tables of `make gmid` (build/gmid/CORNER/gm
 | Block | Sizing |
 |---|---|
 | ptat_core, ptat_output | MP1 to MP3 are pfet_01v8_lvt 430/4.9 in 8 fingers of 53.75 um, in weak inversion (gm/ID about 17 at 27 C), each on 8 res_high_po units (28.7 kOhm, 0.14 V at 27 C). MP1 and MP2 drive VA and VB through drain strings of 26 1/2 units. R1 is 3 units, R_out 49 2/5 units of the same 0.69 x 6.5 um segment. While EN is low an nfet pulls VOUT to VSS. |
-| ptat_amp | Pair 1536/4 in 64 fingers (6,144 um2 each), wells on WELL (100 kOhm from VDD, 5 pF to VSS), on a 2.3 uA tail. nfet load 160/16, second stage 226/4 against 80/4 at 5 uA, Cc 4.93 pF (49.5 um MIM) with Rz 145 kOhm (5 units of 0.35 x 28 um). The bias leg is a quarter copy of the mirror unit, with a floor current of four pfet_01v8 0.42/20 in series, and reaches the tail and the second-stage load through a 1 MOhm filter with 3 to 5 pF to VDD (a pfet_01v8_lvt 100/10 whose gate sits near its threshold). A delay (2 MOhm into 32 pF, squared by two inverters into HOLD) holds the well at VDD and shorts eight filter units for 19 to 28 us after enable. While EN is low a switch holds the far plate of Cc at VDD, another opens Rz from STAGE1, and the delay is emptied. |
+| ptat_amp | Pair 1536/4 in 64 fingers (6,144 um2 each), wells on WELL (100 kOhm from VDD, 5 pF to VSS), on a 2.3 uA tail. nfet load 160/16, second stage 226/4 against 80/4 at 5 uA, Cc 5.8 pF (59 x 49.5 um MIM) with Rz 145 kOhm (5 units of 0.35 x 28 um). The bias leg is a quarter copy of the mirror unit, with a floor current of four pfet_01v8 0.42/20 in series, and reaches the tail and the second-stage load through a 1 MOhm filter with 3 to 5 pF to VDD (a pfet_01v8_lvt 100/10 whose gate sits near its threshold). A delay (2 MOhm into 32 pF, squared by two inverters into HOLD) holds the well at VDD and shorts eight filter units for 19 to 28 us after enable. While EN is low a switch holds the far plate of Cc at VDD, another opens Rz from STAGE1, and the delay is emptied. |
 | ptat_startup | EN through one res_high_po unit with a diode clamp into a CMOS Schmitt trigger, buffered into ENABLE and DISABLE. A 48/2 replica on VG on 16 units against a 32-device weak sink; SENSE is held low while disabled and filtered by 0.5 pF. The pull-down is a pfet_01v8_lvt 16/0.35 whose well sits on VG, with a foot switch that opens it while EN is low. |
 
 ## Error after the 27 C correction
@@ -76,7 +76,7 @@ Attempts 1, 3, 4 and 5 are scratch runs on the schematic, with the seeds that si
 
 `make mismatch` runs the transfer bench over samples 1 to 300 at tt through `signoff/gotempsense.toml`, that is with the core and the amplifier extracted, and prints the statistics of samples 1 to 30 and 1 to 300.
 
-The second release's run (`make mismatch SAMPLES=300 JOBS=4`, 85 minutes beside other runs) used the amplifier layout of commit aab9a8c. The later changes of the hold and the capacitor fingers act only in transients, so this DC sweep is the same for the committed circuit. It also gives the corrected error with the correction and the reading both at 1.62 V (low_supply) and at 1.98 V (high_supply):
+The second release's run (`make mismatch SAMPLES=300 JOBS=4`, 85 minutes beside other runs) used the amplifier layout of commit aab9a8c. The later changes of the hold, the capacitor fingers and Cc act only in transients, so the circuit's DC sweep is the same, but the redrawn layout numbers its devices otherwise, so the same seeds draw other values: CI's samples 1 to 30 on the committed layout read +1.54 K at -40 C and +2.17 K at 125 C (mean + 3 sigma), where this run's samples 1 to 30 read +1.76 K and +2.33 K. It also gives the corrected error with the correction and the reading both at 1.62 V (low_supply) and at 1.98 V (high_supply):
 
 | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|
@@ -131,7 +131,7 @@ The core and the amplifier are drawn by `layout/ptat_core.py` and `layout/ptat_a
 | ptat_core | MP1 and MP2 in one n-well row of 8 + 8 fingers, islands D ABBAABBA D, with tap strips between islands for LU.3; 21 resistor units in one row, D ABBAABBA RRR ABBAABBA D, so the two degeneration strings share a centroid with R1 in the middle; the two drain strings in a row of their own under the arrays; the 3 by 3 pnp array with Q1 in the middle, the eight Q2 emitters joined by a symmetric met1 ring | 11,602 um2 (116.3 x 99.8 um) |
 | ptat_amp | two rows of the input pair (ABBA and BAAB, 64 + 2 gates each) on the well WELL, the load mirror in two interleaved nfet rows with dummies, the second stage and switches beside it; the filter and hold rows with the floor, the hold switches and the inverters, under the Miller capacitor; the delay capacitor in its own n-well on VSS under the spine; the bias pfets in a row above, the long resistor strings (filter, tail, well, delay) in a column at the right | 49,833 um2 (347.9 x 143.3 um) |
 
-Both pass DRC (KLayout and Magic's full rules), LVS and extraction (capacitance only) in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`. The filter capacitor is drawn as 8 fingers of 12.5 um and the delay capacitor as 15 of 16 um, and the schematic says so. The Miller capacitor sits over the filter and hold rows only, with no matched device under it. In the first redraw (56,708 um2) extraction cost 3.4 degrees of margin at ff, 125 C (66.1 to 62.6), most of it the wiring of STAGE1 (425 fF, mostly against VB inside the pair and against DIODE on the adjacent buses, 3.3 degrees) and of VB (2.5 degrees), as scratch runs that dropped one net's wiring at a time showed. The compacted layout gives 62.5 degrees there (`signoff run signoff/ptat_amp.toml`, core as schematic).
+Both pass DRC (KLayout and Magic's full rules), LVS and extraction (capacitance only) in `signoff run signoff/ptat_core.toml` and `signoff/ptat_amp.toml`. The filter capacitor is drawn as 8 fingers of 12.5 um and the delay capacitor as 15 of 16 um, and the schematic says so. The Miller capacitor sits over the filter and hold rows only, with no matched device under it. In the first redraw (56,708 um2) extraction cost 3.4 degrees of margin at ff, 125 C (66.1 to 62.6), most of it the wiring of STAGE1 (425 fF, mostly against VB inside the pair and against DIODE on the adjacent buses, 3.3 degrees) and of VB (2.5 degrees), as scratch runs that dropped one net's wiring at a time showed. The compacted layout gave 62.5 degrees there, and with Cc at 5.8 pF (below) 70.8 degrees, with the shorted-Rz fault caught at 43.1 degrees (`signoff run signoff/ptat_amp.toml`, core as schematic).
 
 | Layout failure | Cause | Fix |
 |---|---|---|
@@ -227,7 +227,7 @@ The ripple bench puts a 50 mV peak sine on the supply source behind its 10 Ohm, 
 
 The landed design read -4.6, -22.0 and -53.2 K at tt and -74 K at ss, 2 MHz (the issue's runs on the extraction). The cause, as found: the pair's gate-to-well capacitance, with the wells on VDD, coupled the ripple into VA and VB, whose impedances differ (about 5 and 16 kOhm), and the amplifier rectified the difference; the tail and the second-stage load saw the ripple across gate and source because the bias filter returned to VSS. With the wells on WELL and the filter returned to VDD the shift at 2 MHz is below 0.08 K at every corner.
 
-The design review of the change (V1) ran the frequencies in between and found the worst shifts there, so the row now also runs at 300 and 600 kHz. On the extraction (`signoff sim signoff/gotempsense.toml ripple --corner C`) the worst shifts are -2.10 K at ss, 300 kHz, -1.21 K at tt, 300 kHz and -0.98 K at ff, 600 kHz, and the rejection peaks are +7.5, +8.0 and +10.3 dB (ss, tt, ff); the datasheet gives the whole table.
+The design review of the change (V1) ran the frequencies in between and found the worst shifts there, so the row now also runs at 300 and 600 kHz. On the extraction (`signoff sim signoff/gotempsense.toml ripple --corner C`) the worst shifts are -2.10 K at ss, 300 kHz, -1.21 K at tt, 300 kHz and -0.98 K at ff, 600 kHz, and the rejection peaks are +7.5, +8.0 and +10.3 dB (ss, tt, ff), with Cc at 4.93 pF. The CI run with Cc at 5.8 pF reads -2.09, -1.16 and -1.18 K and +7.3, +8.0 and +10.3 dB; the datasheet gives its whole table.
 
 What remains is the gain from the supply to VOUT near the loop's crossover. Above the dominant pole the Miller loop holds VG to VSS, so MP1 to MP3 see the supply ripple across their VSG, and MP3 turns it into VOUT through R_out with a gain of about 5.8 (+15 dB); the loop takes only part of it out near crossover. At ss, 100 kHz VOUT carries 203 mV peak to peak, and the mean shifts by -0.73 K.
 
@@ -331,6 +331,7 @@ The locked row allows 0.2 K. A model that dropped the amplifier's offset would s
 | The ripple bench's drift figure read -8 K at 100 kHz while the shift was steady. | Its two halves held 2.5 periods each. | Two 20 us windows, whole periods at every ripple frequency, and a test at 100 kHz. |
 | An inverter of regular pfet_01v8 devices switched near 0.6 V at ss, -40 C, whatever its sizes. | The regular pfet's threshold there is about 1.1 V (a 1/1 device holds only 3 uA at VSG 1.3 V). | Noted; the delay's threshold is set with that in view. |
 
+| The first CI run of the redesign failed the step overshoot row with 18.5 % at ff, 125 C on the extraction (14.2 % on the schematic), and `make crossings` read 18.0 % at fs, 1.98 V with the passives low. | The bias floor raises the amplifier's current hot, and with it the crossover, which cost about 1.2 dB of gain margin (design review, V3). | Cc from 4.93 to 5.8 pF (59 by 49.5 um, so that the bias row above it stays where it was): 11.2 % at ff, 125 C and 69.3 degrees on the extraction, 10.6 % at that crossing. With Rz shorted the margin still falls to 44.6 degrees at ff, 125 C (schematic). |
 Tries on the ss start-up before the Miller preset, each at ss, -40 C: a 1.5 times larger tail gave 39.8 us but cut the margin at ff, 125 C to 58.9 degrees and the gain margin to 6.9 dB; a faster bias filter gave 47.6 us; a shorter second-stage device gave no gain.
 
 ## Review runs
@@ -374,7 +375,7 @@ These runs were made once, at tt with the schematic of the first cut, as the fir
 | fs, 1.98 V, res and cap high | -1.10 | +7.6 | 27.6 | 0.147 | 0.571 / 0.909 | 33.1 |
 | fs, 1.98 V, res and cap low | -1.35 | +9.1 | 19.5 | 0.221 | 0.570 / 0.909 | 25.2 |
 
-No bench failed. Besides the ripple and rejection rows, which miss at every corner (Supply ripple above), one row missed: the project's step overshoot of VG, 18.0 % against 16 % at fs, 1.98 V with the passives low, 125 C, where the phase margin is also least (61.0 degrees). The bias floor raises the amplifier's current hot and costs about 1.2 dB of gain margin there (design review, V3); without it the same case reads 13.3 % but the tt start-up at -40 C takes 45 us, and a floor that runs only during the hold put its own release into the start (42 us at ss). The case stays in `signoff/pending` under the crossings configuration's name. The enable bench held VOUT off or within 3 % at every level and crossing, and the longest start-up, 36.2 us, is at fs, 1.62 V with the passives high (-40 C). The first release's record of this target, on the mirrors at L 4.5 without drain strings, read supply changes of 0.98 to 1.28 K; the drain strings bring them to 0.22 to 0.29 K.
+No bench failed. Besides the ripple and rejection rows, which miss at every corner (Supply ripple above), one row missed: the project's step overshoot of VG, 18.0 % against 16 % at fs, 1.98 V with the passives low, 125 C, where the phase margin is also least (61.0 degrees). The bias floor raises the amplifier's current hot and costs about 1.2 dB of gain margin there (design review, V3); without it the same case reads 13.3 % but the tt start-up at -40 C takes 45 us, and a floor that runs only during the hold put its own release into the start (42 us at ss). This record was made with Cc at 4.93 pF. Cc is now 5.8 pF, and the start-up bench alone at that crossing reads 10.6 % and 26.0 us (`signoff sim build/crossings.toml startup --corner fs_high_supply_passives_low`); the other benches were not run again at the crossings. The enable bench held VOUT off or within 3 % at every level and crossing, and the longest start-up, 36.2 us, is at fs, 1.62 V with the passives high (-40 C). The first release's record of this target, on the mirrors at L 4.5 without drain strings, read supply changes of 0.98 to 1.28 K; the drain strings bring them to 0.22 to 0.29 K.
 
 ## Open
 
