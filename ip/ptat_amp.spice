@@ -63,10 +63,11 @@ XRFILTER10 FILTERTAP9 VBPFILTER VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * eight fingers of 12.5/10
 XFILTERCAP VDD VBPFILTER VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 * XFILTERHOLD shorts eight of the ten filter units while EN is low and until HOLD rises, so
-* the tail and XSOURCE follow the bias leg within about 1 us at start-up; the whole filter alone
-* took the ss start-up from 28 to 45-55 us. With the whole filter shorted the tail followed
-* the bias leg through the start's undershoot as well (tt start-up 33 us at -40 C). Its gate is the buffered delay HOLD, not the RC ramp itself: VBP sits only
-* 0.72 V below VDD at ss, -40 C, and a switch gated by the ramp let go 10 us after enable.
+* the tail and XSOURCE follow the bias leg within about 1 us at start-up; the whole filter
+* alone took the ss start-up from 28 to 45-55 us. With the whole filter shorted the tail
+* followed the bias leg through the start's undershoot as well (tt start-up 33 us at -40 C).
+* Its gate is the buffered delay HOLD, not the RC ramp itself: VBP sits only 0.72 V below
+* VDD at ss, -40 C, and a switch gated by the ramp let go 10 us after enable.
 * switch, lvt so that it passes VBP, VDD less one VSG, with 0.35 V of overdrive at ss, -40 C;
 * minimum width, for the least charge onto the filter when it opens
 XFILTERHOLD VBP HOLD FILTERTAP8 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,10 +141,10 @@ XWELLDUMMY WELL HOLDB WELL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=
 * 2 MOhm with 32 pF (fifteen fingers of 16/16), so HOLD rises 19 to 28 us after ENABLE, once
 * the loop has settled. The capacitor is a pfet with its well on VSS, in accumulation from
 * 0 V up: an nfet capacitor holds little charge below its threshold, and the ramp crossed the
-* inverter 8 us after ENABLE at ss, -40 C. At 1 MOhm the filter hold let
-* go while VBP was still 50 mV from final, and the slow filter then held VOUT 3 mV off until
-* 45 us at ss, 125 C; at 16 pF it let go in the undershoot that follows the start at ff
-* (ff start-up 34 to 38 us against 21 to 27 us).
+* inverter 8 us after ENABLE at ss, -40 C. At 1 MOhm the filter hold let go while VBP was
+* still 50 mV from final, and the slow filter then held VOUT 3 mV off until 45 us at ss,
+* 125 C; at 16 pF it let go in the undershoot that follows the start at ff (ff start-up 34
+* to 38 us against 21 to 27 us).
 XRDELAY1 ENABLE DELAYTAP1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY2 DELAYTAP1 DELAYTAP2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRDELAY3 DELAYTAP2 DELAYTAP3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -168,8 +169,8 @@ XDELAYCAP VSS WELLGATE VSS VSS sky130_fd_pr__pfet_01v8 w=240 l=16 nf=15 ad=37.12
 * XDELAYRESET empties the delay while EN is low. Without it, 50 us off left the ramp a third
 * of the way up, HOLD rose 8 us after re-enable, and the re-enabled start took 33 us at ss, 125 C.
 XDELAYRESET WELLGATE DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* two inverters square the ramp into HOLD, which rises as WELLGATE crosses about half the
-* supply; the first is long, to keep its crowbar current during the slow ramp near 1 uA
+* two inverters square the ramp into HOLD, which rises as WELLGATE crosses the first one's
+* threshold; the first is long, to limit its crowbar current during the slow ramp
 XHOLDP1 HOLDB WELLGATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XHOLDN1 HOLDB WELLGATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XHOLDP2 HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

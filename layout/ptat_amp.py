@@ -44,8 +44,7 @@ VBP_LENGTH = 4.0
 TAIL_WIDTH = 40.0
 TAIL_LENGTH = 4.0
 TAIL_FINGERS = 2
-# Draw the filter capacitor as eight fingers, not the schematic's ten, so that its row ends inside
-# the resistor column; LVS merges the fingers.
+# Draw the filter capacitor as eight fingers, so that its row ends inside the resistor column.
 FILTER_CAP_WIDTH = 100.0
 FILTER_CAP_LENGTH = 10.0
 FILTER_CAP_FINGERS = 8
@@ -60,8 +59,8 @@ WELL_HOLD_WIDTH = 2.0
 WELL_HOLD_LENGTH = 0.5
 WELL_DUMMY_WIDTH = 1.0
 WELL_DUMMY_LENGTH = 0.5
-# Draw the delay capacitor as fifteen fingers of 16 um, not twelve of 20, to fill its row under the
-# spine and lower it; the hold row moves right to keep its well clear.
+# Draw the delay capacitor as fifteen fingers of 16 um, to fill its row under the spine and lower
+# it; the hold row moves right to keep its well clear.
 DELAY_CAP_WIDTH = 240.0
 DELAY_CAP_LENGTH = 16.0
 DELAY_CAP_FINGERS = 15

@@ -109,7 +109,7 @@ def output():
              *trim("OUTTAP49", "OUTTAP50", "VSS"),
              "",
              "* pull-down while EN is low: MP3's leakage into R_out alone held VOUT at 38 mV",
-             "* at ff, 125 C. Long, so that its own leakage into R_out is negligible when on.",
+             "* at ff, 125 C. Long, so that its own leakage into R_out is negligible while the IP runs.",
              "XOFF VOUT DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58",
              "",
              "* wire load, estimate",
