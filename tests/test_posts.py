@@ -32,36 +32,48 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+# start, end of its window and column of each start in the start-up record
+STARTUP_WINDOWS = [(10 * US, 80 * US, "v(vout)"), (130.1 * US, 200 * US, "v(vout)"), (20.1 * US, 260 * US, "v(vout2)"),
+                   (431 * US, 551 * US, "v(vout3)"), (611 * US, 731 * US, "v(vout4)")]
+
+
 def startup_record(taus, final=0.9):
-    # three starts with their own time constants, and a VG step response at 200 us
-    time = np.linspace(0, 260 * US, 13001)
-    vout = np.zeros_like(time)
-    vout2 = np.zeros_like(time)
-    for tau, (start, stop, column) in zip(taus, [(10 * US, 80 * US, "one"), (130.1 * US, 200 * US, "one"),
-                                                   (20.1 * US, 260 * US, "two")]):
-        window = (time >= start) & (time <= stop)
-        rise = final - 0.2 * np.exp(-(time[window] - start) / tau)
-        if column == "one":
-            vout[window] = rise
-        else:
-            vout2[window] = rise
-    vg = 1.0 + np.where(time < 200 * US, 0, 0.004 * (1 - np.exp(-(time - 200 * US) / 2e-6)))
-    return {"time": time, "v(vout)": vout, "v(vg)": vg, "v(vout2)": vout2}
+    # five starts with their own time constants, and a VG step response at 200 us
+    time = np.linspace(0, 731 * US, 36551)
+    record = {"time": time}
+    for column in ("v(vout)", "v(vout2)", "v(vout3)", "v(vout4)"):
+        record[column] = np.zeros_like(time)
+    for tau, (start, _, column) in zip(taus, STARTUP_WINDOWS):
+        after = time >= start
+        record[column][after] = final - 0.2 * np.exp(-(time[after] - start) / tau)
+    record["v(vg)"] = 1.0 + np.where(time < 200 * US, 0, 0.004 * (1 - np.exp(-(time - 200 * US) / 2e-6)))
+    return record
 
 
-@pytest.mark.parametrize("taus, slowest", [((1 * US, 2 * US, 3 * US), 3), ((3 * US, 2 * US, 1 * US), 3),
-                                           ((1 * US, 3 * US, 2 * US), 3)])
-def test_startup_reports_slowest_start(tmp_path, taus, slowest):
-    write_table(tmp_path / "startup.dat", startup_record(taus, final=3.0e-3 * 300.15))
+@pytest.mark.parametrize("taus", [(1, 2, 3, 1.5, 2.5), (3, 2, 1, 1.5, 2.5), (1, 3, 2, 1.5, 2.5),
+                                  (1, 2, 1.5, 3, 2.5), (1, 2, 1.5, 2.5, 3)])
+def test_startup_reports_slowest_start(tmp_path, taus):
+    write_table(tmp_path / "startup.dat", startup_record([tau * US for tau in taus], final=3.0e-3 * 300.15))
     code, figures, error = run_post("startup_post.py", tmp_path)
     assert code == 0, error
-    assert figures["settle_time"] == pytest.approx(slowest * math.log(0.2 / 0.3e-3), rel=0.01)
+    assert figures["settle_time"] == pytest.approx(3 * math.log(0.2 / 0.3e-3), rel=0.01)
     assert figures["step_overshoot"] == pytest.approx(0.0, abs=0.01)
 
 
-def test_startup_fails_when_loop_never_starts(tmp_path):
-    record = startup_record((1 * US, 1 * US, 1 * US), final=3.0e-3 * 300.15)
-    record["v(vout2)"] = np.zeros_like(record["time"])
+def test_startup_prints_each_power_cycle(tmp_path):
+    write_table(tmp_path / "startup.dat", startup_record([1 * US, 1 * US, 1 * US, 2 * US, 4 * US],
+                                                         final=3.0e-3 * 300.15))
+    code, figures, error = run_post("startup_post.py", tmp_path)
+    assert code == 0, error
+    assert figures["settle_cycle_20us"] == pytest.approx(2 * math.log(0.2 / 0.3e-3), rel=0.01)
+    assert figures["settle_cycle_200us"] == pytest.approx(4 * math.log(0.2 / 0.3e-3), rel=0.01)
+    assert figures["settle_ramp"] == pytest.approx(math.log(0.2 / 0.3e-3), rel=0.01)
+
+
+@pytest.mark.parametrize("column", ["v(vout2)", "v(vout3)", "v(vout4)"])
+def test_startup_fails_when_loop_never_starts(tmp_path, column):
+    record = startup_record([1 * US] * 5, final=3.0e-3 * 300.15)
+    record[column] = np.zeros_like(record["time"])
     write_table(tmp_path / "startup.dat", record)
     code, figures, error = run_post("startup_post.py", tmp_path)
     assert code != 0
@@ -69,9 +81,17 @@ def test_startup_fails_when_loop_never_starts(tmp_path):
     assert "did not start" in error
 
 
+def test_startup_fails_without_power_cycle_column(tmp_path):
+    record = startup_record([1 * US] * 5, final=3.0e-3 * 300.15)
+    del record["v(vout4)"]
+    write_table(tmp_path / "startup.dat", record)
+    code, figures, _ = run_post("startup_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
 def test_startup_fails_at_wrong_temperature(tmp_path):
     # the same record read as a 125 C run is 25 % low, so not running
-    write_table(tmp_path / "startup.dat", startup_record((1 * US, 1 * US, 1 * US), final=3.0e-3 * 300.15))
+    write_table(tmp_path / "startup.dat", startup_record([1 * US] * 5, final=3.0e-3 * 300.15))
     code, _, _ = run_post("startup_post.py", tmp_path, temp=125)
     assert code != 0
 
