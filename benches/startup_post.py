@@ -15,8 +15,8 @@ STARTS = [
     ("ramp", "v(vout)", 10 * US, 80 * US),
     ("reenable", "v(vout)", 130.1 * US, 200 * US),
     ("disabled", "v(vout2)", 20.1 * US, 260 * US),
-    ("cycle_20us", "v(vout3)", 431 * US, 551 * US),
-    ("cycle_200us", "v(vout4)", 611 * US, 731 * US),
+    ("cycle_20us", "v(vout)", 431 * US, 551 * US),
+    ("cycle_200us", "v(vout3)", 611 * US, 731 * US),
 ]
 # span of the final value at the end of each window
 FINAL_SPAN = {"ramp": 2 * US, "reenable": 2 * US, "disabled": 2 * US, "cycle_20us": 20 * US, "cycle_200us": 20 * US}
@@ -28,7 +28,7 @@ def figures(run):
         temp_c = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError):
         raise measure.MeasureError("SIGNOFF_TEMP is missing or not a number") from None
-    table = measure.read_table(run / "startup.dat", ["time", "v(vout)", "v(vg)", "v(vout2)", "v(vout3)", "v(vout4)"])
+    table = measure.read_table(run / "startup.dat", ["time", "v(vout)", "v(vg)", "v(vout2)", "v(vout3)"])
     time = table["time"]
     settle = {}
     overshoot = 0.0

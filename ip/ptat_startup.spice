@@ -24,10 +24,26 @@ XTRIGP2 TRIGGER ENGATE PHEAD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.
 XTRIGP3 TRIGVSS TRIGGER PHEAD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable buffers
+* DISABLE is driven from RESERVOIR, not VDD, so that it rises when the supply collapses with EN
+* tied to it. Driven from VDD it fell with the supply, nothing emptied the amplifier's hold
+* delay, and a restart after a short time at 0 V let the hold go at once (ss restart 42 us).
 XBUFP ENABLE TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBUFN ENABLE TRIGGER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINVP DISABLE ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt, for drive from the reservoir, only 1.1 V at ss, -40 C
+XINVP DISABLE ENABLE RESERVOIR RESERVOIR sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINVN DISABLE ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* supply-low hold of DISABLE
+* XLOWP raises DISABLE from the reservoir once VDD falls a threshold below it, whatever ENABLE
+* does: the hold delay's charge holds ENABLE near 0.5 V through its resistor, which left
+* XINVP alone too weak at ss, -40 C. Both pfets sit in a well of their own on RESERVOIR,
+* since a well on VDD clamps DISABLE a diode above the collapsed supply.
+XLOWP DISABLE VDD RESERVOIR RESERVOIR sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt follower, so the reservoir sits one threshold below VDD and cannot discharge into it
+XRESCHARGE VDD VDD RESERVOIR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.8 pF, four times the DISABLE net (mostly the bias floor's gates), so DISABLE reaches 0.88 V
+* at ss, -40 C
+XRESCAP RESERVOIR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * replica of the mirrors
 * Degenerated like the mirror unit (430/4.9 on 28.7 kOhm) at a quarter of its current, so it

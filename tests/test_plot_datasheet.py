@@ -96,16 +96,21 @@ def write_loop(run, gain=1000.0, first=1e3, second=1e6, conditions="ff, 1.98 V, 
     write_post(run, {"phase_margin": margin, "crossover": crossover})
 
 
-def write_startup(run, tau, final=0.9, conditions="tt, 1.8 V, 27 C"):
+def write_startup(run, tau, final=0.9, conditions="tt, 1.8 V, 27 C", restart_tau=None):
+    # first ramp from 0 s, and a restart whose ramp starts at 421 us, with its own time constant
     signoff_files(run, conditions)
-    time = np.linspace(0, 260 * US, 2601)
+    restart_tau = restart_tau or tau
+    time = np.linspace(0, 731 * US, 7311)
     vout = np.where(time < 10 * US, final * time / (10 * US), final - 0.2 * np.exp(-(time - 10 * US) / tau))
+    vout = np.where(time < 421 * US, vout, np.where(time < 431 * US, final * (time - 421 * US) / (10 * US),
+                                                    final - 0.2 * np.exp(-(time - 431 * US) / restart_tau)))
     write_table(run / "startup.dat", {"time": time, "v(vout)": vout, "v(vg)": np.ones_like(time),
-                                      "v(vout2)": vout})
+                                      "v(vout2)": vout, "v(vout3)": vout})
 
     # the post script prints what measure.settle_time reads from the same record
     settle = measure.settle_time(time, vout, 10 * US, 80 * US, 0.3e-3)[0] / US
-    write_post(run, {"settle_time": settle, "settle_ramp": settle})
+    restart = measure.settle_time(time, vout, 431 * US, 551 * US, 0.3e-3, 20 * US)[0] / US
+    write_post(run, {"settle_time": max(settle, restart), "settle_ramp": settle, "settle_cycle_20us": restart})
 
 
 def flicker_spectrum(frequency, white, corner, rolloff=1e6):
@@ -364,6 +369,15 @@ def test_startup_settle_of_known_exponential(tmp_path, tau):
     assert trace["settle"] == pytest.approx(tau * math.log(0.2 / 0.3e-3), rel=0.01)
     assert trace["final"] == pytest.approx(0.9, abs=1e-6)
     assert trace["ramp_end"] == pytest.approx(10 * US)
+
+
+def test_startup_restart_read_from_its_own_ramp(tmp_path):
+    write_startup(tmp_path, 2 * US, restart_tau=3 * US)
+    trace = plot.startup_trace(tmp_path, "cycle_20us")
+    assert trace["settle"] == pytest.approx(3 * US * math.log(0.2 / 0.3e-3), rel=0.01)
+    assert trace["ramp_end"] == pytest.approx(10 * US)
+    assert trace["time"][0] == pytest.approx(0.0, abs=1e-12)
+    assert trace["vout"][0] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_startup_fails_when_post_log_disagrees(tmp_path):

@@ -34,14 +34,14 @@ def write_table(path, columns):
 
 # start, end of its window and column of each start in the start-up record
 STARTUP_WINDOWS = [(10 * US, 80 * US, "v(vout)"), (130.1 * US, 200 * US, "v(vout)"), (20.1 * US, 260 * US, "v(vout2)"),
-                   (431 * US, 551 * US, "v(vout3)"), (611 * US, 731 * US, "v(vout4)")]
+                   (431 * US, 551 * US, "v(vout)"), (611 * US, 731 * US, "v(vout3)")]
 
 
 def startup_record(taus, final=0.9):
     # five starts with their own time constants, and a VG step response at 200 us
     time = np.linspace(0, 731 * US, 36551)
     record = {"time": time}
-    for column in ("v(vout)", "v(vout2)", "v(vout3)", "v(vout4)"):
+    for column in ("v(vout)", "v(vout2)", "v(vout3)"):
         record[column] = np.zeros_like(time)
     for tau, (start, _, column) in zip(taus, STARTUP_WINDOWS):
         after = time >= start
@@ -70,10 +70,10 @@ def test_startup_prints_each_power_cycle(tmp_path):
     assert figures["settle_ramp"] == pytest.approx(math.log(0.2 / 0.3e-3), rel=0.01)
 
 
-@pytest.mark.parametrize("column", ["v(vout2)", "v(vout3)", "v(vout4)"])
-def test_startup_fails_when_loop_never_starts(tmp_path, column):
+@pytest.mark.parametrize("column, after", [("v(vout2)", 0.0), ("v(vout3)", 0.0), ("v(vout)", 431 * US)])
+def test_startup_fails_when_loop_never_starts(tmp_path, column, after):
     record = startup_record([1 * US] * 5, final=3.0e-3 * 300.15)
-    record[column] = np.zeros_like(record["time"])
+    record[column][record["time"] >= after] = 0.0
     write_table(tmp_path / "startup.dat", record)
     code, figures, error = run_post("startup_post.py", tmp_path)
     assert code != 0
@@ -83,7 +83,7 @@ def test_startup_fails_when_loop_never_starts(tmp_path, column):
 
 def test_startup_fails_without_power_cycle_column(tmp_path):
     record = startup_record([1 * US] * 5, final=3.0e-3 * 300.15)
-    del record["v(vout4)"]
+    del record["v(vout3)"]
     write_table(tmp_path / "startup.dat", record)
     code, figures, _ = run_post("startup_post.py", tmp_path)
     assert code != 0 and not figures

@@ -45,6 +45,8 @@ US = 1e-6
 
 # post figures are printed to six digits
 AGREEMENT = 1e-4
+# supply ramp of the start-up bench
+RAMP = 10 * US
 
 # drawing
 WIDTH = 6.4
@@ -218,16 +220,20 @@ def relative_phase(loop_gain):
 
 # start-up
 
-def startup_trace(run):
-    """Time (s), VOUT (V), settle time after the ramp (s) and final value of a start-up run."""
+def startup_trace(run, start="ramp"):
+    """One start of a start-up run: time from the start of its supply ramp (s), VOUT (V), the end of
+    the ramp and the settle time after it (s), and the final value."""
     run = pathlib.Path(run)
-    _, output, start, stop = next(entry for entry in STARTUP_POST.STARTS if entry[0] == "ramp")
+    _, output, begin, stop = next(entry for entry in STARTUP_POST.STARTS if entry[0] == start)
     table = measure.read_table(run / "startup.dat", ["time", output])
-    settle, final = measure.settle_time(table["time"], table[output], start, stop, STARTUP_POST.TOLERANCE)
-    printed = measure.pick_figures(run / "post.log", ["settle_ramp"])["settle_ramp"]
+    settle, final = measure.settle_time(table["time"], table[output], begin, stop, STARTUP_POST.TOLERANCE,
+                                        STARTUP_POST.FINAL_SPAN[start])
+    printed = measure.pick_figures(run / "post.log", [f"settle_{start}"])[f"settle_{start}"]
     if abs(settle / US - printed) > AGREEMENT * max(1.0, printed):
         raise MeasureError(f"{run}: settle time read here differs from its post.log")
-    return {"time": table["time"], "vout": table[output], "ramp_end": start,
+    ramp_start = begin - RAMP
+    window = (table["time"] >= ramp_start) & (table["time"] <= stop)
+    return {"time": table["time"][window] - ramp_start, "vout": table[output][window], "ramp_end": RAMP,
             "settle": settle, "final": final}
 
 
@@ -438,16 +444,23 @@ def draw_startup(args):
     print("curves: settle time " + ", ".join(f"{value:.2f} us at {run_label(run)}" for run, value in settles.items()))
     shown = ["tt_temp_27"] + ([slowest] if slowest != "tt_temp_27" else [])
 
+    # the first ramp at tt and at the slowest run, and the slowest run's restart after 20 us at 0 V
+    curves = [("tt_temp_27", "ramp", "tab:blue", "-")]
+    if slowest != "tt_temp_27":
+        curves.append((slowest, "ramp", "tab:red", "-"))
+    curves.append((slowest, "cycle_20us", "tab:red", "--"))
+
     fig, (top, bottom) = figure(2, 5.2, [3, 2])
-    for name, colour in zip(shown, ("tab:blue", "tab:red")):
-        trace = startup_trace(runs[name])
+    for name, start, colour, style in curves:
+        trace = startup_trace(runs[name], start)
         time = trace["time"] / US
         settle_at = (trace["ramp_end"] + trace["settle"]) / US
-        print(f"curves: start-up at {run_label(name)}: final {trace['final']:.4f} V, within 0.3 mV "
+        what = "first ramp" if start == "ramp" else "ramp after 20 us at 0 V"
+        print(f"curves: start-up at {run_label(name)}, {what}: final {trace['final']:.4f} V, within 0.3 mV "
               f"{trace['settle'] / US:.2f} us after the ramp")
-        label = f"{', '.join(run_conditions(runs[name])[:3])}: {trace['settle'] / US:.1f} us after the ramp"
-        top.plot(time, trace["vout"], color=colour, label=label)
-        bottom.plot(time, (trace["vout"] - trace["final"]) * 1e3, color=colour)
+        label = f"{', '.join(run_conditions(runs[name])[:3])}, {what}: {trace['settle'] / US:.1f} us"
+        top.plot(time, trace["vout"], color=colour, linestyle=style, label=label)
+        bottom.plot(time, (trace["vout"] - trace["final"]) * 1e3, color=colour, linestyle=style)
         for axis in (top, bottom):
             axis.axvline(settle_at, color=colour, linestyle=":", linewidth=1)
     tolerance = STARTUP_POST.TOLERANCE * 1e3
@@ -461,11 +474,11 @@ def draw_startup(args):
     top.set_ylabel("VOUT (V)")
     top.legend(loc="lower right", fontsize=8)
     slowest_starts = ", ".join(f"{settles[name]:.1f} us at {run_label(name)}" for name in shown)
-    bottom.text(0.98, 0.95, f"settle_time, the slowest of each run's three starts\n{slowest_starts}",
+    bottom.text(0.98, 0.95, f"settle_time, the slowest of each run's five starts\n{slowest_starts}",
                 transform=bottom.transAxes, fontsize=7.5, va="top", ha="right")
     bottom.set_ylim(-2.0, 2.0)
     bottom.set_ylabel("VOUT - final (mV)")
-    bottom.set_xlabel("time from the start of the supply ramp (us)")
+    bottom.set_xlabel("time from the start of each supply ramp (us)")
     bottom.legend(loc="lower right", fontsize=8)
     titles(fig, top, "Start-up from the supply ramp",
            f"{CONFIG} startup at tt, 27 C and {run_label(slowest)} (slowest of tt, ss), {EXTRACTED}")
