@@ -404,3 +404,9 @@ are in ``doc/design_notes.md``, which names each run.
      - none
      - None.
      - Review scratch decks (schematic).
+   * - W1
+     - Restarting after 20 or 200 us at 0 V, EN tied to the supply, took 42.3 us at ss: the
+       hold delay stayed charged.
+     - moderate
+     - DISABLE, driven from a reservoir, rises as VDD collapses: 31.3 us.
+     - ``startup``, every corner.

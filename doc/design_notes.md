@@ -200,7 +200,7 @@ The two filters that the supply needs (bias 1 MOhm with 3 to 5 pF, well 100 kOhm
 | floor L 80, delay capacitor 32 pF | 15.2 to 28.5 | 21.2 to 26.8 | tt 24.1 to 32.9 us: the hold let go while the loop still settled after the undershoot at -40 C |
 | hold across eight of the ten filter units, dummy on the well switch (committed) | 20.7 to 22.9 | 20.9 to 23.6 | tt 23.6 to 26.7 us |
 
-The figures in this table are from the schematic. On the extraction the committed circuit takes 26.3 to 29.4 us at tt and 29.6 to 34.0 us at ss (`make curves`), and 36.2 us at the slowest crossing, fs, 1.62 V with the passives high, -40 C (`make crossings`).
+The figures in this table are from the schematic. On the extraction the committed circuit takes 26.2 to 29.2 us at tt and 29.6 to 34.0 us at ss (`make curves`, the slowest of five starts), and 36.2 us at the slowest crossing, fs, 1.62 V with the passives high, -40 C (`make crossings`).
 
 With the hold released during the start's undershoot, the filter and the loop settle together slowly: VOUT then followed the filter's own settling, 3 mV off at 40 us. Leaving 200 kOhm of the filter in during the hold (about 1 us) keeps the tail current through the undershoot. The switches are small (w 2 and 1), and the well switch has a half-size dummy on HOLDB, because the charge they leave when they open disturbs VOUT (0.4 mV with a w 10 well switch). Longer or shorter delays were worse: 24 pF gave up to 35 us at tt, -40 C and 48 pF put the release itself in the window (up to 41.6 us at ss).
 
