@@ -408,5 +408,5 @@ are in ``doc/design_notes.md``, which names each run.
      - Restarting after 20 or 200 us at 0 V, EN tied to the supply, took 42.3 us at ss: the
        hold delay stayed charged.
      - moderate
-     - DISABLE, driven from a reservoir, rises as VDD collapses: 31.3 us.
+     - A reservoir-powered detector disables the IP as VDD falls: 31.3 us.
      - ``startup``, every corner.

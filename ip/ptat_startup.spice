@@ -29,20 +29,38 @@ XTRIGP3 TRIGVSS TRIGGER PHEAD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.2
 * delay, and a restart after a short time at 0 V let the hold go at once (ss restart 42 us).
 XBUFP ENABLE TRIGGER VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBUFN ENABLE TRIGGER VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* lvt, for drive from the reservoir, only 1.1 V at ss, -40 C
-XINVP DISABLE ENABLE RESERVOIR RESERVOIR sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt, for drive from a reservoir of only 1.1 V at ss, -40 C; long, since it sees the same small
+* VSG as XLOWP while the supply falls, and at ff, 125 C a short device drained the reservoir
+* into XINVN before SUPPLYLOW rose
+XINVP DISABLE ENABLE RESERVOIR RESERVOIR sky130_fd_pr__pfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XINVN DISABLE ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* supply-low hold of DISABLE
-* XLOWP raises DISABLE from the reservoir once VDD falls a threshold below it, whatever ENABLE
-* does: the hold delay's charge holds ENABLE near 0.5 V through its resistor, which left
-* XINVP alone too weak at ss, -40 C. Both pfets sit in a well of their own on RESERVOIR,
-* since a well on VDD clamps DISABLE a diode above the collapsed supply.
-XLOWP DISABLE VDD RESERVOIR RESERVOIR sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* lvt follower, so the reservoir sits one threshold below VDD and cannot discharge into it
-XRESCHARGE VDD VDD RESERVOIR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.8 pF, four times the DISABLE net (mostly the bias floor's gates), so DISABLE reaches 0.88 V
-* at ss, -40 C
+* supply-low detector
+* SUPPLYLOW rises from the reservoir once VDD falls about an lvt nfet and an lvt pfet threshold
+* below its running level, and XSUPPLYOFF then pulls ENABLE low, so DISABLE rises without a fight against XINVN. The hold delay's charge
+* holds ENABLE near 0.5 V through its resistor once VDD is gone, which left XINVP too weak
+* when it acted alone, and with a slow fall XINVN drained the reservoir.
+* Both pfets sit in a well of their own on RESERVOIR, since a well on VDD clamps their drains a
+* diode above the collapsed supply.
+XLOWP SUPPLYLOW VDD RESERVOIR RESERVOIR sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* eight in series, L 160 in all, about 0.5 uA at ff, 125 C: the reservoir supplies this
+* current while the supply falls through the trip point
+XLOWN1 SUPPLYLOW VDD LOWTAP1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLOWN2 LOWTAP1 VDD LOWTAP2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLOWN3 LOWTAP2 VDD LOWTAP3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLOWN4 LOWTAP3 VDD LOWTAP4 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLOWN5 LOWTAP4 VDD LOWTAP5 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLOWN6 LOWTAP5 VDD LOWTAP6 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLOWN7 LOWTAP6 VDD LOWTAP7 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLOWN8 LOWTAP7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* twice XBUFP's width, so it wins while the supply still drives the buffer
+XSUPPLYOFF ENABLE SUPPLYLOW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reservoir
+* lvt follower, one threshold below VDD, which cannot discharge the reservoir into a falling
+* supply; long, for little reverse leakage at ff, 125 C
+XRESCHARGE VDD VDD RESERVOIR VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1.8 pF, about four times the DISABLE net (mostly the bias floor's gates)
 XRESCAP RESERVOIR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * replica of the mirrors

@@ -157,9 +157,9 @@ Loop gain and phase at the corner with the least phase margin, ff, 1.98 V, 125 C
 
 ![Loop gain and phase](img/loop_gain.png)
 
-Start-up from a 10 us supply ramp with EN tied to the supply, at tt, 27 C and at the slowest run of tt and ss (`make curves`: startup bench, extracted). VOUT is within 0.3 mV of final 24.1 us after the end of the ramp at tt, 27 C and 31.1 us at ss, -40 C. The dashed curve is a restart at ss, -40 C: after 400 us of running the supply falls to 0 V in 1 us, stays there 20 us and ramps up again in 10 us, and VOUT settles 31.3 us after the end of that ramp. The start-up row times five starts at each corner and temperature: the first ramp, restarts after 20 us and after 200 us at 0 V, and EN rising after 50 us low and after a long time low. The slowest is 34.0 us at ss, -40 C, from EN.
+Start-up from a 10 us supply ramp with EN tied to the supply, at tt, 27 C and at the slowest run of tt and ss (`make curves`: startup bench, extracted). VOUT is within 0.3 mV of final 24.2 us after the end of the ramp at tt, 27 C and 31.2 us at ss, -40 C. The dashed curve is a restart at ss, -40 C: after 400 us of running the supply falls to 0 V in 1 us, stays there 20 us and ramps up again in 10 us, and VOUT settles 31.3 us after the end of that ramp. The start-up row times five starts at each corner and temperature: the first ramp, restarts after 20 us and after 200 us at 0 V, and EN rising after 50 us low and after a long time low. The slowest is 34.0 us at ss, -40 C, from EN.
 
-When the supply collapses while EN is high, the IP disables itself as it does when EN falls: an internal reservoir holds the disable signal up as VDD falls, so a restart begins from the same state as a first start, however long the supply was at 0 V.
+When the supply falls while EN is high, the IP disables itself as it does when EN falls: a detector powered from an internal reservoir switches it off once VDD has fallen about two thresholds, so a restart after 2 us or more at 0 V begins from the same state as a first start. At ff, 125 C a supply that falls over 100 us or more leaves the IP's start-up delay partly charged; the restart then settles sooner than a first start (scratch runs, not in CI).
 
 ![Start-up waveform](img/startup.png)
 
@@ -325,5 +325,5 @@ ptat_startup and ptat_output are not drawn; their figures come from their schema
 - The supply-ripple rows of the project are missed (see Supply rejection and ripple).
 - Only DRC and LVS of the drawn blocks were run; the antenna and density rules were not checked.
 - Supply ripple is run as a 50 mV sine at 100 kHz, 1 MHz and 2 MHz only, and supply steps as 0.36 V in 1 us; other waveforms (load-step spikes, the regulator's own start-up) are not.
-- Power cycles are run as a 1 us fall to 0 V, 20 or 200 us at 0 V and a 10 us ramp; slower falls and dips that stop above 0 V are not run in CI.
+- Power cycles are run in CI as a 1 us fall to 0 V, 20 or 200 us at 0 V and a 10 us ramp. Falls of 1 us to 1 ms and shorter times at 0 V were run as scratch decks at a few corners and crossings only, and dips that stop above 0 V not at all on the present circuit.
 - The resolution for averaging times of 10 us and less comes from the model above the loop's crossover, where it is an estimate.

@@ -12,7 +12,7 @@ The blocks were sized from the gm/ID tables of `make gmid` (build/gmid/CORNER/gm
 |---|---|
 | ptat_core, ptat_output | MP1 to MP3 are pfet_01v8_lvt 430/4.9 in 8 fingers of 53.75 um, in weak inversion (gm/ID about 17 at 27 C), each on 8 res_high_po units (28.7 kOhm, 0.14 V at 27 C). MP1 and MP2 drive VA and VB through drain strings of 26 1/2 units. R1 is 3 units, R_out 49 2/5 units of the same 0.69 x 6.5 um segment. While EN is low an nfet pulls VOUT to VSS. |
 | ptat_amp | Pair 1536/4 in 64 fingers (6,144 um2 each), wells on WELL (100 kOhm from VDD, 5 pF to VSS), on a 2.3 uA tail. nfet load 160/16, second stage 226/4 against 80/4 at 5 uA, Cc 5.8 pF (59 x 49.5 um MIM) with Rz 145 kOhm (5 units of 0.35 x 28 um). The bias leg is a quarter copy of the mirror unit, with a floor current of four pfet_01v8 0.42/20 in series, and reaches the tail and the second-stage load through a 1 MOhm filter with 3 to 5 pF to VDD (a pfet_01v8_lvt 100/10 whose gate sits near its threshold). A delay (2 MOhm into 32 pF, squared by two inverters into HOLD) holds the well at VDD and shorts eight filter units for 19 to 28 us after enable. While EN is low a switch holds the far plate of Cc at VDD, another opens Rz from STAGE1, and the delay is emptied. |
-| ptat_startup | EN through one res_high_po unit with a diode clamp into a CMOS Schmitt trigger, buffered into ENABLE and DISABLE. DISABLE is driven from RESERVOIR, a 1.8 pF MIM capacitor held one lvt threshold below VDD by an nfet follower, and a second pfet pulls DISABLE up from it when VDD collapses, so every power-down empties the hold delay, SENSE and VOUT. A 48/2 replica on VG on 16 units against a 32-device weak sink; SENSE is held low while disabled and filtered by 0.5 pF. The pull-down is a pfet_01v8_lvt 16/0.35 whose well sits on VG, with a foot switch that opens it while EN is low. |
+| ptat_startup | EN through one res_high_po unit with a diode clamp into a CMOS Schmitt trigger, buffered into ENABLE and DISABLE. DISABLE is driven from RESERVOIR, a 1.8 pF MIM capacitor held one lvt threshold below VDD by an nfet follower. A detector powered from the reservoir (SUPPLYLOW) pulls ENABLE low once VDD falls about two thresholds below its running level, so every power-down, fast or slow, raises DISABLE and empties the hold delay, SENSE and VOUT. A 48/2 replica on VG on 16 units against a 32-device weak sink; SENSE is held low while disabled and filtered by 0.5 pF. The pull-down is a pfet_01v8_lvt 16/0.35 whose well sits on VG, with a foot switch that opens it while EN is low. |
 
 ## Error after the 27 C correction
 
@@ -159,7 +159,7 @@ The second release holds VOUT against a supply shared with switching regulators,
 | ptat_amp | Delay of 2 MOhm into 32 pF, squared into HOLD; XWELLHOLD ties WELL to VDD and XFILTERHOLD shorts eight of the ten filter units until HOLD rises; XDELAYRESET empties the delay while disabled | The slow well and bias filters stretched start-up |
 | ptat_amp | Floor current into the bias leg (four pfet_01v8 0.42/20 in series, gate on DISABLE) | The bias leg hangs on VG, and after the start's undershoot it left the tail without current |
 | ptat_output | XOFF pulls VOUT to VSS while disabled | MP3's leakage into R_out held VOUT at 38 mV at ff, 125 C |
-| ptat_startup | DISABLE driven from RESERVOIR (1.8 pF, an nfet_01v8_lvt follower from VDD) by XINVP, and by XLOWP once VDD collapses | With EN tied to the supply DISABLE fell with it, nothing emptied the hold delay, and a restart after a short time at 0 V let the hold go at once |
+| ptat_startup | DISABLE driven from RESERVOIR (1.8 pF, an nfet_01v8_lvt follower from VDD); the supply-low detector XLOWP against XLOWN1 to 8 drives XSUPPLYOFF, which pulls ENABLE low | With EN tied to the supply DISABLE fell with it, nothing emptied the hold delay, and a restart after the supply had been at 0 V let the hold go at once |
 | ptat_core | MP1 and MP2 drive VA and VB through drain strings of 26 1/2 units, mirrors 430/4.9, R_out 49 2/5 units | The three mirrors now sit equally near the edge of saturation at 1.62 V, 125 C, and follow the supply together |
 
 ### Supply range
@@ -332,7 +332,7 @@ The locked row allows 0.2 K. A model that dropped the amplifier's offset would s
 | The ripple bench's drift figure read -8 K at 100 kHz while the shift was steady. | Its two halves held 2.5 periods each. | Two 20 us windows, whole periods at every ripple frequency, and a test at 100 kHz. |
 | An inverter of regular pfet_01v8 devices switched near 0.6 V at ss, -40 C, whatever its sizes. | The regular pfet's threshold there is about 1.1 V (a 1/1 device holds only 3 uA at VSG 1.3 V). | Noted; the delay's threshold is set with that in view. |
 | The first CI run of the redesign failed the step overshoot row with 18.5 % at ff, 125 C on the extraction (14.2 % on the schematic), and `make crossings` read 18.0 % at fs, 1.98 V with the passives low. | The bias floor raises the amplifier's current hot, and with it the crossover, which cost about 1.2 dB of gain margin (design review, V3). | Cc from 4.93 to 5.8 pF (59 by 49.5 um, so that the bias row above it stays where it was): 11.2 % at ff, 125 C and 69.3 degrees on the extraction, 10.6 % at that crossing. With Rz shorted the margin still falls to 44.6 degrees at ff, 125 C (schematic). |
-| A restart with EN tied to the supply, after 20 or 200 us at 0 V, took 42.3 us at ss, -40 C and 43.0 us at ss, 27 C (`signoff sim signoff/gotempsense.toml startup --corner ss`, extracted). The bench had ramped the supply only once, from 0 V everywhere. | DISABLE fell with the supply, so XDELAYRESET never emptied the 32 pF delay (1.34 V left after 20 us at 0 V), and its charge held ENABLE near 0.5 V through the delay resistor. HOLD was high from the start of the next ramp, and the bias filter's slow tail held VOUT off. | DISABLE is driven from a reservoir and XLOWP raises it when VDD collapses: 31.3 us at ss, -40 C after 20 and 200 us at 0 V (same command; first start 31.1 us), and 31.3 us after 2 us at 0 V (scratch run). XINVP alone on the reservoir reached only 0.7 V in 4 us against ENABLE held at 0.5 V (scratch run). A supply-low detector inside ptat_amp gave 20.4 us (scratch run) but needed a new n-well in the drawn amplifier, which has 167 um2 of its budget left. |
+| A restart with EN tied to the supply, after 20 or 200 us at 0 V, took 42.3 us at ss, -40 C and 43.0 us at ss, 27 C (`signoff sim signoff/gotempsense.toml startup --corner ss`, extracted). The bench had ramped the supply only once, from 0 V everywhere. | DISABLE fell with the supply, so XDELAYRESET never emptied the 32 pF delay (1.34 V left after 20 us at 0 V), and its charge held ENABLE near 0.5 V through the delay resistor. HOLD was high from the start of the next ramp, and the bias filter's slow tail held VOUT off. | DISABLE is driven from a reservoir, and a detector powered from it pulls ENABLE low when VDD falls. A first version, with XINVP on the reservoir and a pfet raising DISABLE directly, met the bench (31.3 us at ss, -40 C) but a review with scratch decks found supply falls of 10 to 300 us still restarting in 41 to 45 us (ss and fs, 1.62 V, -40 and 27 C), and 41.7 us after 2 us at 0 V at fs, 1.62 V, passives high, -40 C: XINVN, its gate held up by ENABLE, drained the reservoir before DISABLE rose. With the detector (scratch runs, one copy of the bench's stimulus, extracted core and amplifier) these cases restart in 29.3 to 33.4 us, against first starts of 28.9 to 33.2 us, and tt with 100 us and 1 ms falls in 24.5 and 24.6 us (first start 24.2 us). A 1 us fall straight into the ramp, with no time at 0 V, leaves the delay charged and restarts in 36.7 us at ss, -40 C. At ff, 125 C a 100 us or 1 ms fall still trips late, leaves 0.24 to 0.46 V on the delay, and restarts in 15.8 to 15.9 us (first start 18.5 us). A supply-low detector inside ptat_amp gave 20.4 us on the bench's case but needed a new n-well in the drawn amplifier, which has 167 um2 of its budget left. |
 Tries on the ss start-up before the Miller preset, each at ss, -40 C: a 1.5 times larger tail gave 39.8 us but cut the margin at ff, 125 C to 58.9 degrees and the gain margin to 6.9 dB; a faster bias filter gave 47.6 us; a shorter second-stage device gave no gain.
 
 ## Review runs
@@ -377,6 +377,8 @@ These runs were made once, at tt with the schematic of the first cut, as the fir
 | fs, 1.98 V, res and cap low | -1.35 | +9.1 | 19.5 | 0.221 | 0.570 / 0.909 | 25.2 |
 
 No bench failed. Besides the ripple and rejection rows, which miss at every corner (Supply ripple above), one row missed: the project's step overshoot of VG, 18.0 % against 16 % at fs, 1.98 V with the passives low, 125 C, where the phase margin is also least (61.0 degrees). The bias floor raises the amplifier's current hot and costs about 1.2 dB of gain margin there (design review, V3); without it the same case reads 13.3 % but the tt start-up at -40 C takes 45 us, and a floor that runs only during the hold put its own release into the start (42 us at ss). This record was made with Cc at 4.93 pF. Cc is now 5.8 pF, and the start-up bench alone at that crossing reads 10.6 % and 26.0 us (`signoff sim build/crossings.toml startup --corner fs_high_supply_passives_low`); the other benches were not run again at the crossings. The enable bench held VOUT off or within 3 % at every level and crossing, and the longest start-up, 36.2 us, is at fs, 1.62 V with the passives high (-40 C). The first release's record of this target, on the mirrors at L 4.5 without drain strings, read supply changes of 0.98 to 1.28 K; the drain strings bring them to 0.22 to 0.29 K.
+
+The supply bench is not among the crossing benches. A later review run of it (`signoff sim` on a scratch configuration with the crossings' corners, extracted) read a disabled current of 2454 nA at fs, 1.98 V with the passives low and 125 C, over the project's 2 uA row for every corner, with the start-up block before and after the reservoir change alike (2453.9 nA before). At that crossing's 27 C it reads 38.9 nA, and at sf, 1.98 V, passives low 26.9 nA at 125 C. The case is recorded here and not yet worked.
 
 ## Open
 
