@@ -60,35 +60,35 @@ Each row of the specification and of the project's own rows, from the sign-off r
 | Slope from -40 to 125 C, least-squares, untrimmed (extracted core once drawn) (slope) | >= 2.91, <= 3.09 | mV/K | all four blocks schematic | 2.992 | 2.999 | 3.008 | ff | met |
 | Deviation from the best-fit line, -40 to 125 C (linearity) | <= 0.5 | K | core and amplifier extracted | 0.183 | 0.2587 | 0.3097 | ff | met |
 | Deviation from the best-fit line, -40 to 125 C (linearity) | <= 0.5 | K | all four blocks schematic | 0.1827 | 0.2581 | 0.3073 | ff | met |
-| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | core and amplifier extracted | -0.6103 |  | 1.542 | tt, 3sigma of 30 samples | met |
-| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | all four blocks schematic | -0.4128 |  | 1.972 | tt, 3sigma of 30 samples | met |
-| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | core and amplifier extracted | -1.639 |  | 2.173 | tt, 3sigma of 30 samples | met |
-| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | all four blocks schematic | -2.324 |  | 1.786 | tt, 3sigma of 30 samples | met |
+| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | core and amplifier extracted | -0.6051 |  | 1.552 | tt, 3sigma of 30 samples | met |
+| Error at -40 C after the 27 C gain correction, 3 sigma of mismatch (error_cold) | >= -3, <= 3 | K | all four blocks schematic | -0.3354 |  | 1.877 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | core and amplifier extracted | -1.668 |  | 2.19 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, 3 sigma of mismatch (error_hot) | >= -3, <= 3 | K | all four blocks schematic | -2.229 |  | 1.7 | tt, 3sigma of 30 samples | met |
 | Output noise 10 Hz to 10 kHz divided by the slope, rms (noise) | <= 0.08 | K | core and amplifier extracted | 0.05022 | 0.05022 | 0.05022 | tt | met |
 | Output noise 10 Hz to 10 kHz divided by the slope, rms (noise) | <= 0.08 | K | all four blocks schematic | 0.05021 | 0.05021 | 0.05021 | tt | met |
 | Loop phase margin, double injection at the amplifier output (phase_margin) | >= 55 | deg | core and amplifier extracted | 69.33 |  | 83.6 | ff temp=125 | met |
 | Loop phase margin, double injection at the amplifier output (phase_margin) | >= 55 | deg | all four blocks schematic | 74.4 |  | 86.44 | ff temp=125 | met |
-| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | core and amplifier extracted | 22.76 |  | 33.98 | ss temp=-40 | met |
-| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | all four blocks schematic | 18.84 |  | 25.36 | tt temp=27 | met |
+| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | core and amplifier extracted | 22.76 |  | 33.96 | ss temp=-40 | met |
+| Output within 0.3 mV of final, after the end of a 10 us ramp from 0 V (startup) | <= 40 | us | all four blocks schematic | 18.84 |  | 26.16 | ss temp=125 | met |
 | Supply current when enabled (supply_current) | <= 60 | uA | core and amplifier extracted | 26.7 | 26.7 | 26.7 | tt | met |
 | Supply current when enabled (supply_current) | <= 60 | uA | all four blocks schematic | 26.7 | 26.7 | 26.7 | tt | met |
-| Python model against the transistors, -40 to 125 C (model_agreement) | <= 0.2 | K | core and amplifier extracted | 0.00039 | 0.00039 | 0.003475 | ff | met |
+| Python model against the transistors, -40 to 125 C (model_agreement) | <= 0.2 | K | core and amplifier extracted | 0.0003903 | 0.0003903 | 0.003475 | ff | met |
 | Python model against the transistors, -40 to 125 C (model_agreement) | <= 0.2 | K | all four blocks schematic | 0.0004142 | 0.0004142 | 0.003436 | ff | met |
 | noise_stretch (noise_stretch) | <= 0.04 | K | core and amplifier extracted | 0.05022 | 0.05022 | 0.05022 | tt | stretch, missed |
 | noise_stretch (noise_stretch) | <= 0.04 | K | all four blocks schematic | 0.05021 | 0.05021 | 0.05021 | tt | stretch, missed |
-| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -0.6103 |  | 1.542 | tt, 3sigma of 30 samples | stretch, met |
-| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | all four blocks schematic | -0.4128 |  | 1.972 | tt, 3sigma of 30 samples | stretch, met |
-| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -1.639 |  | 2.173 | tt, 3sigma of 30 samples | stretch, missed |
-| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | all four blocks schematic | -2.324 |  | 1.786 | tt, 3sigma of 30 samples | stretch, missed |
+| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -0.6051 |  | 1.552 | tt, 3sigma of 30 samples | stretch, met |
+| error_cold_stretch (error_cold_stretch) | >= -2, <= 2 | K | all four blocks schematic | -0.3354 |  | 1.877 | tt, 3sigma of 30 samples | stretch, met |
+| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | core and amplifier extracted | -1.668 |  | 2.19 | tt, 3sigma of 30 samples | stretch, missed |
+| error_hot_stretch (error_hot_stretch) | >= -2, <= 2 | K | all four blocks schematic | -2.229 |  | 1.7 | tt, 3sigma of 30 samples | stretch, missed |
 | Amplifier input offset, VA - VB at 27 C, sigma of mismatch (offset) | <= 0.5 | mV | core and amplifier extracted | 0.1896 |  | 0.1896 | tt, sigma of 30 samples | met |
 | Amplifier input offset, VA - VB at 27 C, sigma of mismatch (offset) | <= 0.5 | mV | all four blocks schematic | 0.1514 |  | 0.1514 | tt, sigma of 30 samples | met |
 | Overshoot of VG after a 50 nA step into VB; 16 % is what 55 degrees of margin gives in this loop at tt, 27 C (step_overshoot) | <= 16 | % | core and amplifier extracted | 2.347 |  | 11.2 | ff temp=125 | met |
 | Overshoot of VG after a 50 nA step into VB; 16 % is what 55 degrees of margin gives in this loop at tt, 27 C (step_overshoot) | <= 16 | % | all four blocks schematic | 2.366 |  | 7.885 | ff temp=125 | met |
-| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | core and amplifier extracted | 6.173 | 6.173 | 6.173 | tt | met |
-| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | all four blocks schematic | 5.103 | 5.103 | 5.103 | tt | met |
+| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | core and amplifier extracted | 6.541 | 6.541 | 6.541 | tt | met |
+| Supply current with EN low, 200 us after EN falls (disabled_current) | <= 100 | nA | all four blocks schematic | 5.55 | 5.55 | 5.55 | tt | met |
 | Slope of the model built from the block benches, -40 to 125 C, held as the slope row (model_slope) | >= 2.91, <= 3.09 | mV/K | core and amplifier extracted | 2.992 | 2.999 | 3.008 | ff | met |
 | Slope of the model built from the block benches, -40 to 125 C, held as the slope row (model_slope) | >= 2.91, <= 3.09 | mV/K | all four blocks schematic | 2.992 | 2.999 | 3.008 | ff | met |
-| Model against the transistors, the project's own bound: a model that dropped the amplifier's offset would read 0.19 K at ff (model_agreement_margin) | <= 0.05 | K | core and amplifier extracted | 0.00039 | 0.00039 | 0.003475 | ff | met |
+| Model against the transistors, the project's own bound: a model that dropped the amplifier's offset would read 0.19 K at ff (model_agreement_margin) | <= 0.05 | K | core and amplifier extracted | 0.0003903 | 0.0003903 | 0.003475 | ff | met |
 | Model against the transistors, the project's own bound: a model that dropped the amplifier's offset would read 0.19 K at ff (model_agreement_margin) | <= 0.05 | K | all four blocks schematic | 0.0004142 | 0.0004142 | 0.003436 | ff | met |
 | Shift of the mean of VOUT under a 50 mV peak sine on the supply, read at 3.00 mV/K (ripple_shift) | >= -0.2, <= 0.2 | K | core and amplifier extracted | -2.091 |  | 0.2753 | ss ripple_frequency=300000.0 | missed |
 | Largest gain from the supply to VOUT, 10 Hz to 10 MHz: no ripple frequency is amplified (psrr_peak) | <= 0 | dB | core and amplifier extracted | 7.26 | 8.047 | 10.35 | ff | missed |
@@ -96,16 +96,16 @@ Each row of the specification and of the project's own rows, from the sign-off r
 | VOUT within 0.3 mV of final after a 0.36 V supply step in 1 us, either way, from the start of the edge (line_settle) | <= 40 | us | core and amplifier extracted | 19.09 | 25.46 | 32.83 | ss | met |
 | The start-up pull-down stays off through both supply steps: its gate never falls below its source (line_startup_off) | >= 0 | V | core and amplifier extracted | 0.1415 | 0.2922 | 0.2922 | ss | met |
 | Largest change of VOUT from 1.62 to 1.98 V at -40, 27 and 125 C, read at 3.00 mV/K (supply_error) | <= 0.3 | K | core and amplifier extracted | 0.2316 | 0.2495 | 0.2744 | ff | met |
-| Error at -40 C after the 27 C gain correction, correction and reading at 1.62 V, 3 sigma of mismatch (error_cold_low_supply) | >= -3, <= 3 | K | core and amplifier extracted | -0.6818 |  | 1.465 | tt, 3sigma of 30 samples | met |
-| Error at 125 C after the 27 C gain correction, correction and reading at 1.62 V, 3 sigma of mismatch (error_hot_low_supply) | >= -3, <= 3 | K | core and amplifier extracted | -2.145 |  | 1.827 | tt, 3sigma of 30 samples | met |
-| Error at -40 C after the 27 C gain correction, correction and reading at 1.98 V, 3 sigma of mismatch (error_cold_high_supply) | >= -3, <= 3 | K | core and amplifier extracted | -0.5976 |  | 1.552 | tt, 3sigma of 30 samples | met |
-| Error at 125 C after the 27 C gain correction, correction and reading at 1.98 V, 3 sigma of mismatch (error_hot_high_supply) | >= -3, <= 3 | K | core and amplifier extracted | -1.553 |  | 2.249 | tt, 3sigma of 30 samples | met |
-| VOUT peak to peak over the last 50 us with EN held at a share of the supply: no oscillation (enable_steady) | <= 1 | mV | core and amplifier extracted | 5.071e-11 |  | 0.002076 | ss enable_fraction=0.5 | met |
+| Error at -40 C after the 27 C gain correction, correction and reading at 1.62 V, 3 sigma of mismatch (error_cold_low_supply) | >= -3, <= 3 | K | core and amplifier extracted | -0.6756 |  | 1.474 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, correction and reading at 1.62 V, 3 sigma of mismatch (error_hot_low_supply) | >= -3, <= 3 | K | core and amplifier extracted | -2.157 |  | 1.824 | tt, 3sigma of 30 samples | met |
+| Error at -40 C after the 27 C gain correction, correction and reading at 1.98 V, 3 sigma of mismatch (error_cold_high_supply) | >= -3, <= 3 | K | core and amplifier extracted | -0.5926 |  | 1.562 | tt, 3sigma of 30 samples | met |
+| Error at 125 C after the 27 C gain correction, correction and reading at 1.98 V, 3 sigma of mismatch (error_hot_high_supply) | >= -3, <= 3 | K | core and amplifier extracted | -1.582 |  | 2.267 | tt, 3sigma of 30 samples | met |
+| VOUT peak to peak over the last 50 us with EN held at a share of the supply: no oscillation (enable_steady) | <= 1 | mV | core and amplifier extracted | 7.175e-11 |  | 0.002072 | ss enable_fraction=0.5 | met |
 | With EN held at a share of the supply, VOUT is off (below 10 mV, read as 0) or within 3 % of 3.00 mV/K x T (enable_state) | <= 3 | % | core and amplifier extracted | 0 |  | 0.6578 | ss enable_fraction=0.5 | met |
-| Supply current beyond that of the state shown, EN held at a share of the supply; when off, the whole current (enable_crowbar) | <= 5 | uA | core and amplifier extracted | 0.001729 |  | 1.412 | ff enable_fraction=0.3 | met |
-| VOUT within 0.3 mV of final after EN, rising over 1 ms, crosses the trigger's upper threshold (enable_ramp_settle) | <= 40 | us | core and amplifier extracted | 22.96 | 27.94 | 34.69 | ss | met |
-| Hysteresis of the enable trigger, from EN ramped over 1 ms up and down (enable_hysteresis) | >= 0.1 | V | core and amplifier extracted | 0.2343 | 0.2907 | 0.3368 | ff | met |
-| Supply current with EN low, 200 us after EN falls, at every corner (disabled_current_corners) | <= 2000 | nA | core and amplifier extracted | 4.8 | 6.173 | 1047 | ff | met |
+| Supply current beyond that of the state shown, EN held at a share of the supply; when off, the whole current (enable_crowbar) | <= 5 | uA | core and amplifier extracted | 0.001731 |  | 1.412 | ff enable_fraction=0.3 | met |
+| VOUT within 0.3 mV of final after EN, rising over 1 ms, crosses the trigger's upper threshold (enable_ramp_settle) | <= 40 | us | core and amplifier extracted | 22.95 | 27.9 | 34.69 | ss | met |
+| Hysteresis of the enable trigger, from EN ramped over 1 ms up and down (enable_hysteresis) | >= 0.1 | V | core and amplifier extracted | 0.234 | 0.2908 | 0.3367 | ff | met |
+| Supply current with EN low, 200 us after EN falls, at every corner (disabled_current_corners) | <= 2000 | nA | core and amplifier extracted | 5.148 | 6.541 | 1048 | ff | met |
 <!-- characteristics: written by tools/datasheet_table.py, end -->
 
 The stretch rows (noise 0.04 K, corrected error 2.0 K) gate nothing. Both are out of reach with the kit's models: the pnp XTI mismatch alone gives 3 x 0.65 K at 125 C, and the pnp base-current flicker noise alone 0.039 K rms.

@@ -214,7 +214,7 @@ EN reaches the trigger through one resistor unit with a diode clamp. The trigger
 | ss | 0.756 / 0.419 | 0.337 | 14.9 | 0.13 at 0.5 VDD | 0.61 |
 | ff | 0.803 / 0.568 | 0.235 | 21.3 | 1.41 at 0.3 VDD (off, leakage included) | 0.41 |
 
-VOUT holds within 0.1 uV peak to peak at every level, and reads off (below 10 mV) at 0.3 and 0.4 of the supply and running at 0.5 and above. With EN low the IP draws 5.1 nA at tt, 3.8 nA at ss and 1.04 uA at ff, 125 C (supply bench), where VOUT sits at 2.1 mV through XOFF.
+VOUT holds within 0.1 uV peak to peak at every level, and reads off (below 10 mV) at 0.3 and 0.4 of the supply and running at 0.5 and above. With EN low the IP drew 5.1 nA at tt, 3.8 nA at ss and 1.04 uA at ff, 125 C (supply bench, before the reservoir change; 5.6 nA at tt after it, in the CI run of the schematic), where VOUT sits at 2.1 mV through XOFF.
 
 ### Supply ripple
 
