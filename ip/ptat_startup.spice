@@ -37,9 +37,10 @@ XINVN DISABLE ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.1
 
 * supply-low detector
 * SUPPLYLOW rises from the reservoir once VDD falls about an lvt nfet and an lvt pfet threshold
-* below its running level, and XSUPPLYOFF then pulls ENABLE low, so DISABLE rises without a fight against XINVN. The hold delay's charge
-* holds ENABLE near 0.5 V through its resistor once VDD is gone, which left XINVP too weak
-* when it acted alone, and with a slow fall XINVN drained the reservoir.
+* below its running level, and XSUPPLYOFF then pulls ENABLE low, so DISABLE rises without a
+* fight against XINVN. The hold delay's charge holds ENABLE near 0.5 V through its resistor once
+* VDD is gone, which left XINVP too weak when it acted alone, and with a slow fall XINVN drained
+* the reservoir.
 * Both pfets sit in a well of their own on RESERVOIR, since a well on VDD clamps their drains a
 * diode above the collapsed supply.
 XLOWP SUPPLYLOW VDD RESERVOIR RESERVOIR sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -444,10 +444,8 @@ def draw_startup(args):
     print("curves: settle time " + ", ".join(f"{value:.2f} us at {run_label(run)}" for run, value in settles.items()))
     shown = ["tt_temp_27"] + ([slowest] if slowest != "tt_temp_27" else [])
 
-    # the first ramp at tt and at the slowest run, and the slowest run's restart after 20 us at 0 V
-    curves = [("tt_temp_27", "ramp", "tab:blue", "-")]
-    if slowest != "tt_temp_27":
-        curves.append((slowest, "ramp", "tab:red", "-"))
+    # the first ramp of each run shown, and the slowest run's restart after 20 us at 0 V
+    curves = [(name, "ramp", colour, "-") for name, colour in zip(shown, ("tab:blue", "tab:red"))]
     curves.append((slowest, "cycle_20us", "tab:red", "--"))
 
     fig, (top, bottom) = figure(2, 5.2, [3, 2])
