@@ -54,7 +54,7 @@ XLOWN5 LOWTAP4 VDD LOWTAP5 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.
 XLOWN6 LOWTAP5 VDD LOWTAP6 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XLOWN7 LOWTAP6 VDD LOWTAP7 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XLOWN8 LOWTAP7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* twice XBUFP's width, so it wins while the supply still drives the buffer
+* an nfet as wide as XBUFP, so it wins while the supply still drives the buffer
 XSUPPLYOFF ENABLE SUPPLYLOW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reservoir

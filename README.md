@@ -58,7 +58,7 @@ The figures below come from `signoff run signoff/gotempsense.toml`, as `make tes
 | Shift of VOUT under 50 mV of supply ripple, 0.1 to 2 MHz (project row) | within +-0.2 K | -2.09 K | | ss, 300 kHz | pending |
 | Gain from the supply to VOUT, 10 Hz to 10 MHz (project row) | at most 0 dB | +10.3 dB | | ff | pending |
 
-The start-up row times five starts at each corner and at -40, 27 and 125 C: the first supply ramp, restarts after the supply has been at 0 V for 20 us and for 200 us (EN tied to the supply), and EN rising after 50 us low and after a long time low. The slowest restart is 31.3 us at ss, -40 C, against 31.2 us for the first ramp there.
+The start-up row times five starts at each corner and at -40, 27 and 125 C: the first supply ramp, restarts after the supply has been at 0 V for 20 us and for 200 us (EN tied to the supply), and EN rising after 50 us low and after a long time low. The slowest restart is 31.3 us at ss, -40 C, against 31.2 us for the first ramp there (the same CI run, extracted).
 
 Over 300 samples at tt the error after correction has mean + 3 sigma of 1.93 K at -40 C and 2.32 K at 125 C at 1.8 V, and 2.73 K at 125 C when the correction and the reading are both at 1.62 V (`make mismatch`, extracted core and amplifier); `doc/design_notes.md` gives the spread by source and the attempts that led here. The stretch rows are printed and gate nothing: noise 0.050 K against 0.04 K, the corrected error against 2.0 K, and the supply rejection against -20 dB. The first two are out of reach with the kit's models by analysis (the pnp XTI mismatch alone is 1.95 K at 3 sigma hot, and the pnp flicker noise alone 0.039 K).
 
