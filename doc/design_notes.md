@@ -333,6 +333,8 @@ The locked row allows 0.2 K. A model that dropped the amplifier's offset would s
 | An inverter of regular pfet_01v8 devices switched near 0.6 V at ss, -40 C, whatever its sizes. | The regular pfet's threshold there is about 1.1 V (a 1/1 device holds only 3 uA at VSG 1.3 V). | Noted; the delay's threshold is set with that in view. |
 | The first CI run of the redesign failed the step overshoot row with 18.5 % at ff, 125 C on the extraction (14.2 % on the schematic), and `make crossings` read 18.0 % at fs, 1.98 V with the passives low. | The bias floor raises the amplifier's current hot, and with it the crossover, which cost about 1.2 dB of gain margin (design review, V3). | Cc from 4.93 to 5.8 pF (59 by 49.5 um, so that the bias row above it stays where it was): 11.2 % at ff, 125 C and 69.3 degrees on the extraction, 10.6 % at that crossing. With Rz shorted the margin still falls to 44.6 degrees at ff, 125 C (schematic). |
 | A restart with EN tied to the supply, after 20 or 200 us at 0 V, took 42.3 us at ss, -40 C and 43.0 us at ss, 27 C (`signoff sim signoff/gotempsense.toml startup --corner ss`, extracted). The bench had ramped the supply only once, from 0 V everywhere. | DISABLE fell with the supply, so XDELAYRESET never emptied the 32 pF delay (1.34 V left after 20 us at 0 V), and its charge held ENABLE near 0.5 V through the delay resistor. HOLD was high from the start of the next ramp, and the bias filter's slow tail held VOUT off. | DISABLE is driven from a reservoir, and a detector powered from it pulls ENABLE low when VDD falls. A first version, with XINVP on the reservoir and a pfet raising DISABLE directly, met the bench (31.3 us at ss, -40 C) but a review with scratch decks found supply falls of 10 to 300 us still restarting in 41 to 45 us (ss and fs, 1.62 V, -40 and 27 C), and 41.7 us after 2 us at 0 V at fs, 1.62 V, passives high, -40 C: XINVN, its gate held up by ENABLE, drained the reservoir before DISABLE rose. With the detector (scratch runs, one copy of the bench's stimulus, extracted core and amplifier) these cases restart in 29.3 to 33.4 us, against first starts of 28.9 to 33.2 us, and tt with 100 us and 1 ms falls in 24.5 and 24.6 us (first start 24.2 us). A 1 us fall straight into the ramp, with no time at 0 V, leaves the delay charged and restarts in 36.7 us at ss, -40 C. At ff, 125 C a 100 us or 1 ms fall still trips late, leaves 0.24 to 0.46 V on the delay, and restarts in 15.8 to 15.9 us (first start 18.5 us). A supply-low detector inside ptat_amp gave 20.4 us on the bench's case but needed a new n-well in the drawn amplifier, which has 167 um2 of its budget left. |
+| With the detector, a supply falling over 100 us at ff, 125 C still restarted in 35.2 us with the delay charged, and the detector never tripped (scratch run). | At ff, 125 C the short lvt devices on the reservoir (XINVP w 1, l 0.5 and the follower) conducted nA to tens of nA at a VSG of 0.1 V, so the reservoir followed the falling supply down instead of staying above it. | XINVP at L 10, the follower at L 4 and the detector's pull-down as eight L 20 devices in series: the detector trips at about 0.7 V there, and the restart takes 15.8 us (first start 18.5 us), with 0.46 V left on the delay (scratch runs). |
+| The start-up bench with a copy of the IP for each power cycle took 9 min 50 s a run at ss, against 84 s before, which would have taken CI past 30 minutes. | Four copies simulated for 731 us at a 20 ns step. A 50 ns step moved the long-disabled start by 0.55 us at ss, -40 C, so the step stays. | The first copy also carries the 20 us cycle, its 50 nA step into VB ending at 300 us: three copies, about 6 min a run, and CI takes 28 minutes. |
 Tries on the ss start-up before the Miller preset, each at ss, -40 C: a 1.5 times larger tail gave 39.8 us but cut the margin at ff, 125 C to 58.9 degrees and the gain margin to 6.9 dB; a faster bias filter gave 47.6 us; a shorter second-stage device gave no gain.
 
 ## Review runs
